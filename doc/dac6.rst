@@ -1,0 +1,123 @@
+dac6
+====
+
+dac6 is the feedback DAC of a second-order delta-sigma modulator: 63 identical unary elements, each sinking 4 uA, steered by the thermometer bits D[62:0] to IOUTP or IOUTN. Both outputs are loaded to VDD. This release holds the element (dac6_unit) and the bias cell (dac6_bias), each drawn, matched in LVS and simulated after extraction at every corner. The array of 63 elements and the top cell come with the next slice.
+
+Element
+-------
+
+Each element is an NMOS unit source (MS) under an NMOS cascode (MC). A switch pair (MSP, MSN) steers the cascoded current from node VX to IOUTP or IOUTN. A low-swing driver turns the bit D into the two switch gate levels: the input inverter (MNI, MPI) makes DB, and two driver inverters (MNP and MPP for GP, MNN and MPN for GN) swing between VLOW and VDD. The on switch has its gate at VDD, so VX sits one switch VGS below the supply and follows it, as the outputs do. The off switch has its gate at VLOW, which keeps it off with a smaller gate swing than a full-swing driver and so kicks less charge into VX and the outputs.
+
+.. list-table:: dac6_unit ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 V to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - VBN
+     - input
+     - gate bias of the unit source, from IREF of dac6_bias
+   * - VCAS
+     - input
+     - cascode gate bias
+   * - VLOW
+     - input
+     - low level of the switch gates
+   * - D
+     - input
+     - element bit at CMOS levels, 1 steers the element to IOUTP
+   * - IOUTP
+     - output
+     - current output, sinks 4 uA when D is 1
+   * - IOUTN
+     - output
+     - complementary current output, sinks 4 uA when D is 0
+
+Bias cell
+---------
+
+The bias cell takes the 4 uA reference current at IREF. The reference device is four unit sources, two in series and two in parallel (MR1A, MR1B, MR2A, MR2B), so it has the unit's W/L at four times its area and a quarter of its mismatch variance. It sits under a cascode (MRC) whose gate is VCAS and whose size is the element cascode's, so the reference drain (NREF) sits at the element source drain (NS). The source gates are tied to the cascode drain, so IREF is also the gate line of every element (VBN).
+
+VCAS comes from a second branch. The mirror device MM copies the reference current into the PMOS mirror MP1, MP2 and MP3, which feeds the diode MD (VCAS) and the diode ML (VLOW). MM has no cascode on purpose. At power-up VCAS is at 0 V, the reference cascode is off and IREF rises towards VDD, so MM turns fully on and pulls VCAS up. A copy cascoded from VCAS could instead hold the whole cell off (finding 8 of the design review).
+
+.. list-table:: dac6_bias ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 V to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IREF
+     - input
+     - 4 uA reference current, sourced from VDD into the cell; also the element gate bias
+   * - VCAS
+     - output
+     - cascode gate bias
+   * - VLOW
+     - output
+     - low level of the switch drivers
+
+Sizes
+-----
+
+Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. The record of this release holds first-cut sizes, which lavik size will replace. Its source (2.5/10 um) runs at a gm/ID of about 6 at tt. The cascode (10/2 um) runs in weak inversion to keep its vdsat low, and the 4 um switch keeps VX as high as a switch that small allows.
+
+Headroom
+--------
+
+The output is lowest at full scale and at the lowest supply (0.80 V). The source must stay saturated under NS, and the cascode must keep 50 mV above its vdsat between NS and VX, with the switch counted at its real source voltage. The reference cascode must keep the same 50 mV between NREF and IREF, whose voltage is the source gate voltage. The two cascode rules pull the source's gm/ID in opposite directions, and with the first-cut sizes neither corner has room left (finding 7 of the design review).
+
+Benches
+-------
+
+The benches are xschem testbenches (xschem/unit_tb.sch and xschem/startup_tb.sch) netlisted to plain ngspice decks. Each feeds dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - unit
+     - ideal 4 uA into IREF, IOUTP held at VDD - 0.277 V (the lowest output voltage at full scale plus 10 %) and 50 mV above it, IOUTN loaded with 1 kohm and 300 fF to VDD
+     - iunit_ua, the current into IOUTP. rout_mohm, 50 mV over the change of that current. ref_vds_mv, V(NREF) - V(NS)
+   * - startup
+     - VDD ramped from 0 V to its corner value in 10 us, reference current 4 uA x tanh((VDD - IREF) / 50 mV), which stops at VDD, both outputs loaded with 1 kohm and 300 fF to VDD
+     - iunit_ua, the current through the IOUTP load 9 us after the ramp ends
+
+Limits
+------
+
+These rows of the project hold at all seven corners of the specification, after extraction and on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - unit_current
+     - unit.iunit_ua
+     - 3.88 to 4.12 uA
+   * - unit_rout
+     - unit.rout_mohm
+     - at least 20 Mohm
+   * - ref_match
+     - unit.ref_vds_mv
+     - -20 to 20 mV
+   * - startup_unit
+     - startup.iunit_ua
+     - 3.88 to 4.12 uA
+
+A rout_mohm of 20 Mohm bounds the single-ended INL from finite output resistance at 0.05 LSB. Meeting it at the lowest output voltage also shows that source, cascode and switch are saturated enough there.

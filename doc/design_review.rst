@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan of dac6 was reviewed before design work started, by reviewers who had no part in it and read only the request and the plan. A second review of the plan by reading followed, and the first slice (dac6_unit and dac6_bias) added its own findings while the cells were drawn. Every finding is kept below with its failing case, its fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it. No limit of the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sigma/I row takes element 31 against the reference, while the plan sized one device against the mean at tt. The first-cut source (1.9/8 um at 4 uA) mirrored from one equal device gave 0.94 % at tt and 1.10 % at ff_cold over 40 samples, where the plan predicted 0.64 %. The width offset and the higher gm/ID at ff_cold were left out.
+     - serious
+     - The reference is four unit sources, two in series and two in parallel, so the row measures 1.12 sigma_d. The source is sized for sqrt(sigma_d^2 + sigma_ref^2) with the width and length terms, at ff_cold, for 0.70 %.
+     - dac6_bias holds the four-unit reference. The sizing test against a 200-sample Monte Carlo at ff_cold comes with lavik size, and the sigma_unit row with the static bench (both open).
+   * - 2
+     - An opened drain strap on one element leaves 62 x 4 uA = 248 uA, inside the full-scale row, so a fault entry against full scale catches nothing.
+     - serious
+     - The element's strap fault names lvs and the dnl row. A strap fault on a reference unit carries the full-scale catch. The element fault against full scale is written, and its miss listed.
+     - The fault entries come with the array layout (open).
+   * - 3
+     - A driver at an eighth of its width cannot fail settling, because one late element leaves 1 LSB that re-enters the 2 mV band 0.31 ns after it switches. An eighth of a minimum driver is 19 nm wide and cannot be drawn.
+     - serious
+     - Every driver device has eight fingers of 0.15 um or more, so the fault keeps one legal finger. The sizing report predicts the settling with the faulted driver. The fault entry is written, and its miss listed if it survives.
+     - The sizing record (driver_n and driver_p at 8 x 0.15 um). The fault entry and the prediction come with the settle bench and lavik size (open).
+   * - 4
+     - The CI time budget does not close: the static bench took 75 to 135 s a sample on a 506-device netlist, which with 3 x 40 rows, 120 fault samples and seven corners is 48 to 63 minutes on 8 cores.
+     - serious
+     - The static bench must take 20 s or less a sample on the extracted netlist. The dynamic bench runs at tt only. Run times are tabled in core-minutes.
+     - The CI time table (doc/ci_time.rst) for the steps built so far. The static bench is open.
+   * - 5
+     - The headroom table ignored the switch's body effect: with its source at VX, the switch needs 0.58 V at ss_hot and 0.63 V at ss_cold, so VX is 0.50 and 0.45 V.
+     - moderate
+     - The headroom rule uses the switch at its real source voltage and also holds for the reference cascode. The first-cut switch is 4 um wide, which raises VX by about 40 mV over the 1 um switch of the plan.
+     - Headroom tests of the element and reference stacks at ss_hot, ss_cold and ff_hot with the output at 0.80 V (make test). The source-bulk axis of the device tables comes with lavik characterise (open).
+   * - 6
+     - No step wrote the element currents that the views and the loop study read.
+     - moderate
+     - The static bench prints ielem_0 to ielem_62, and lavik elements runs it on the schematic and the extracted netlist.
+     - The static bench and lavik elements (open).
+   * - 7
+     - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 1 mV of the 50 mV over vdsat at ff_hot, and the source sits 4 mV under its vdsat at ss_cold. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
+     - moderate
+     - None in this slice. The VCAS diode was set to share the shortfall between the two corners. The ref_match row holds the reference drain within 20 mV of the element drain at every corner after extraction, and unit_current holds the current within 3 %. lavik size must treat both stacks when it replaces the first-cut record.
+     - Headroom tests (headroom_reference_ff_hot and headroom_source_ss_cold are listed misses in tests/misses), rows ref_match and unit_current.
+   * - 8
+     - The VCAS loop can stay off at power-up. If the copy of the reference that feeds the VCAS branch is cascoded from VCAS, a state with no current at all exists, and every bench that forces 4 uA into IREF from a DC start rules it out.
+     - serious
+     - The copy device MM has no cascode, so IREF rising to VDD turns it on and VCAS comes up. A startup bench ramps VDD from 0 V with a reference current that stops at VDD and reads the element current at the end. A bias with its copy cascoded from VCAS, and weaker than the VCAS diode, stays off in that bench (0.01 uA at tt), which shows that the bench can see the state. With a strong cascode (W/L of 5 against 0.19 for the diode) the loop still starts from subthreshold current, so the state depends on sizing.
+     - Row startup_unit at every corner, test startup_bench_sees_stuck_bias. The same ramp against full scale (row startup_full_scale) waits for the whole dac6 (open).

@@ -1,0 +1,428 @@
+namespace eval ::lavik::generate {
+    variable kit ihp-sg13g2
+    variable benches {unit_tb startup_tb}
+
+    variable directions {
+        dac6_unit {VDD inout VSS inout VBN in VCAS in VLOW in D in IOUTP out IOUTN out}
+        dac6_bias {VDD inout VSS inout IREF in VCAS out VLOW out}
+    }
+
+    # source at the bottom, cascode and switches above it, drivers to the right
+    variable places {
+        dac6_unit {
+            MS {0 0} MC {0 -160} MSP {0 -320} MSN {280 -320}
+            MPI {640 -320} MNI {640 -160} MPP {920 -320} MNP {920 -160}
+            MPN {1200 -320} MNN {1200 -160}
+        }
+        dac6_bias {
+            MR1A {0 0} MR1B {0 -160} MRC {0 -320} MR2A {280 0} MR2B {280 -160}
+            MM {640 0} MP1 {640 -320} MP2 {920 -320} MD {920 -160}
+            MP3 {1200 -320} ML {1200 -160}
+        }
+    }
+
+    # testbench connections of the cells, port then net
+    variable wiring {
+        xbias dac6_bias {VDD VDD VSS 0 IREF IREF VCAS VCAS VLOW VLOW}
+        xunit dac6_unit {VDD VDD VSS 0 VBN IREF VCAS VCAS VLOW VLOW D VDD IOUTP IOUTP IOUTN IOUTN}
+    }
+
+    variable script {}
+    variable symbols {}
+    variable count 0
+}
+
+proc ::lavik::generate::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::lavik::generate::relative {path} {
+    set root $::lavik::root/
+    if {[string first $root $path] == 0} {
+        return [string range $path [string length $root] end]
+    }
+    return $path
+}
+
+# xschem runner
+
+proc ::lavik::generate::rcfile {task} {
+    variable kit
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "lavik $task: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit libs.tech xschem xschemrc]
+    if {![file readable $path]} {
+        error "lavik $task: no xschemrc of $kit at $path"
+    }
+    return $path
+}
+
+# -r keeps stdout and stderr open, without it xschem sends both to /dev/null when not on a terminal
+proc ::lavik::generate::run_xschem {task library setup arguments log} {
+    variable kit
+    set program [auto_execok xschem]
+    if {$program eq ""} {
+        error "lavik $task: xschem is not on PATH"
+    }
+    set rcfile [rcfile $task]
+
+    # the kit's xschemrc follows PDK, and xschem writes nothing without ~/.xschem
+    set ::env(PDK) $kit
+    file mkdir [file join $::env(HOME) .xschem]
+
+    set setup "set undo_type memory; append XSCHEM_LIBRARY_PATH :$library; $setup"
+    file mkdir [file dirname $log]
+    set failed [catch {
+        exec {*}$program -r -s -q -x --rcfile $rcfile --tcl $setup {*}$arguments >& $log
+    } message options]
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set last [lindex [lsearch -all -inline -not [split [read_text $log] \n] {}] end]
+            error "lavik $task: xschem exited with status [lindex $code 2] ($last), see [relative $log]"
+        }
+        error "lavik $task: xschem did not run: $message"
+    }
+}
+
+# script text
+
+proc ::lavik::generate::emit {args} {
+    variable script
+    variable symbols
+    if {[lindex $args 0] eq "instance"} {
+        dict set symbols [lindex $args 1] {}
+    }
+    append script "    [list xschem {*}$args]\n"
+}
+
+proc ::lavik::generate::next_name {prefix} {
+    variable count
+    return $prefix[incr count]
+}
+
+proc ::lavik::generate::label {x y net {flip 0}} {
+    emit instance lab_pin.sym $x $y 0 $flip "name=[next_name l] lab=$net"
+}
+
+proc ::lavik::generate::stub {x1 y1 x2 y2 net {flip 1}} {
+    emit wire $x1 $y1 $x2 $y2 -1 {}
+    label $x2 $y2 $net $flip
+}
+
+proc ::lavik::generate::caption {x y words {size 0.2} {flip 0} {properties {}}} {
+    emit text $x $y 0 $flip $words $properties $size $size
+}
+
+proc ::lavik::generate::start {seed} {
+    variable count 0
+    emit load -nodraw $seed
+}
+
+# cell schematics
+
+proc ::lavik::generate::direction {cell port} {
+    variable directions
+    if {[dict exists $directions $cell $port]} {
+        return [dict get $directions $cell $port]
+    }
+    return inout
+}
+
+proc ::lavik::generate::device {device x y} {
+    lassign $device name kind model w l ng drain gate source body
+    set properties [join [list name=$name l=${l}u w=${w}u ng=$ng m=1 model=$model spiceprefix=X] \n]
+    emit instance sg13g2_pr/$model.sym $x $y 0 0 $properties
+
+    if {[string match *pmos $model]} {
+        lassign [list $source $drain] top bottom
+    } else {
+        lassign [list $drain $source] top bottom
+    }
+    stub [expr {$x - 20}] $y [expr {$x - 40}] $y $gate 0
+    stub [expr {$x + 20}] [expr {$y - 30}] [expr {$x + 20}] [expr {$y - 50}] $top
+    stub [expr {$x + 20}] [expr {$y + 30}] [expr {$x + 20}] [expr {$y + 50}] $bottom
+    # body label past the size texts of the symbol
+    stub [expr {$x + 20}] $y [expr {$x + 100}] $y $body
+}
+
+proc ::lavik::generate::schematic {record cell seed target} {
+    variable places
+    start $seed
+
+    set spare 0
+    foreach device [::lavik::topology::devices $record $cell] {
+        set name [lindex $device 0]
+        if {[dict exists $places $cell $name]} {
+            lassign [dict get $places $cell $name] x y
+        } else {
+            lassign [list [expr {280 * [incr spare]}] 200] x y
+        }
+        device $device $x $y
+    }
+
+    set y -560
+    foreach port [::lavik::topology::ports $cell] {
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [direction $cell $port]]
+        emit instance $symbol -320 [incr y 40] 0 0 "name=[next_name p] lab=$port"
+    }
+    emit saveas $target schematic
+}
+
+# cell symbols
+
+# port to side and pin place, inputs left, outputs right, VSS below and other supplies above
+proc ::lavik::generate::pins {cell} {
+    set sides {left {} right {} top {} bottom {}}
+    foreach port [::lavik::topology::ports $cell] {
+        switch -- [direction $cell $port] {
+            in {set side left}
+            out {set side right}
+            default {set side [expr {$port eq "VSS" ? "bottom" : "top"}]}
+        }
+        dict lappend sides $side $port
+    }
+    set rows [expr {max([llength [dict get $sides left]], [llength [dict get $sides right]], 1)}]
+    set floor [expr {20 * ($rows - 1) + 40}]
+
+    set found {}
+    foreach side {left right top bottom} {
+        set ports [dict get $sides $side]
+        set middle [expr {([llength $ports] - 1) / 2.0}]
+        set index -1
+        foreach port $ports {
+            incr index
+            switch -- $side {
+                left {set place [list -150 [expr {20 * $index}]]}
+                right {set place [list 150 [expr {20 * $index}]]}
+                top {set place [list [expr {round(40 * ($index - $middle))}] -60]}
+                bottom {set place [list [expr {round(40 * ($index - $middle))}] [expr {$floor + 20}]]}
+            }
+            dict set found $port [list $side {*}$place]
+        }
+    }
+    return [list $floor $found]
+}
+
+proc ::lavik::generate::symbol {cell seed target} {
+    start $seed
+    emit set schsymbolprop "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""
+    lassign [pins $cell] floor places
+
+    # pin boxes first and in port order, since their order is the subcircuit's
+    emit set rectcolor 5
+    foreach port [::lavik::topology::ports $cell] {
+        lassign [dict get $places $port] side x y
+        emit rect [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] -1 \
+            "name=$port dir=[direction $cell $port]"
+    }
+
+    emit set rectcolor 4
+    foreach {x1 y1 x2 y2} [list -130 -40 130 -40 130 -40 130 $floor 130 $floor -130 $floor -130 $floor -130 -40] {
+        emit line $x1 $y1 $x2 $y2 -1 {}
+    }
+    foreach port [::lavik::topology::ports $cell] {
+        lassign [dict get $places $port] side x y
+        switch -- $side {
+            left {
+                emit line $x $y -130 $y -1 {}
+                caption -125 [expr {$y - 6}] $port
+            }
+            right {
+                emit line 130 $y $x $y -1 {}
+                caption 125 [expr {$y - 6}] $port 0.2 1
+            }
+            top {
+                emit line $x $y $x -40 -1 {}
+                caption $x -35 $port 0.2 0 hcenter=true
+            }
+            bottom {
+                emit line $x $floor $x $y -1 {}
+                caption $x [expr {$floor - 17}] $port 0.2 0 hcenter=true
+            }
+        }
+    }
+    caption 0 [expr {($floor - 40) / 2.0 - 3}] @symname 0.3 0 hcenter=true
+    caption 130 -58 @name 0.2 1
+    emit saveas $target symbol
+}
+
+# testbenches
+
+proc ::lavik::generate::two_pin {symbol name x y plus minus properties} {
+    emit instance $symbol $x $y 0 0 "name=$name $properties"
+    label $x [expr {$y - 30}] $plus 1
+    label $x [expr {$y + 30}] $minus 1
+}
+
+proc ::lavik::generate::code {name x y lines} {
+    emit instance code_shown.sym $x $y 0 0 "name=$name only_toplevel=true value=\"[join $lines \n]\""
+}
+
+proc ::lavik::generate::bench {record name seed target} {
+    variable wiring
+    start $seed
+    set current [format %gu [dict get $record unit_current]]
+
+    set x 0
+    foreach {instance cell connections} $wiring {
+        emit instance $cell.sym $x 0 0 0 "name=$instance"
+        lassign [pins $cell] floor places
+        dict for {port net} $connections {
+            lassign [dict get $places $port] side px py
+            label [expr {$x + $px}] $py $net [expr {$side ne "left"}]
+        }
+        incr x 600
+    }
+
+    switch -- $name {
+        unit_tb {
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value={vdd}"
+            two_pin isource.sym iref 160 300 VDD IREF "value=$current"
+            two_pin vsource.sym vout 320 300 IOUTP VDD value=-0.277
+            two_pin res.sym rloadn 480 300 IOUTN VDD "value=1k m=1"
+            two_pin capa.sym cloadn 640 300 IOUTN VDD "value=300f m=1"
+            set control {
+                {dc vout -0.277 -0.227 0.05}
+                {let iout = -i(vout)}
+                {let iunit_ua = iout[0] * 1e6}
+                {let rout_mohm = 0.05 / (iout[1] - iout[0]) / 1e6}
+                {let ref_vds_mv = (v(xbias.nref)[0] - v(xunit.ns)[0]) * 1000}
+                {print iunit_ua rout_mohm ref_vds_mv}
+            }
+        }
+        startup_tb {
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value=\"pwl(0 0 10u {vdd})\""
+            two_pin bsource.sym bref 160 300 VDD IREF \
+                "VAR=i FUNC=\"$current * tanh(max(v(VDD) - v(IREF), 0) / 50m)\" m=1"
+            two_pin res.sym rloadp 480 300 IOUTP VDD "value=1k m=1"
+            two_pin capa.sym cloadp 640 300 IOUTP VDD "value=300f m=1"
+            two_pin res.sym rloadn 800 300 IOUTN VDD "value=1k m=1"
+            two_pin capa.sym cloadn 960 300 IOUTN VDD "value=300f m=1"
+            set control {
+                {tran 20n 20u}
+                {let iunit = (v(VDD) - v(IOUTP)) / 1k * 1e6}
+                {meas tran iunit_ua find iunit at=19u}
+                {meas tran vcas_v find v(vcas) at=19u}
+            }
+        }
+        default {
+            error "lavik generate: no testbench $name"
+        }
+    }
+
+    code models -700 -300 {{.lib cornerMOSlv.lib mos_tt} {.param vdd=1.2}}
+    code control -700 -180 [list .control {*}$control .endc]
+    emit saveas $target schematic
+}
+
+# generate
+
+proc ::lavik::generate::run {record} {
+    variable script
+    variable symbols
+    variable benches
+    set root $::lavik::root
+    set folder [file join $root xschem]
+    set work [file join $root build xschem]
+    set stage [file join $work stage]
+    file delete -force $stage
+    file mkdir $stage $folder
+
+    # xschem keeps the text of the version block on save, so every file starts from this one
+    set seed [file join $work seed.sch]
+    set origin [relative [file normalize [dict get $record path]]]
+    ::lavik::write_file $seed "v {xschem version=3.4.7 file_version=1.2\n* generated by lavik generate from $origin\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+    set script {}
+    set symbols {}
+    set files {}
+    foreach cell [::lavik::topology::cells] {
+        schematic $record $cell $seed [file join $stage $cell.sch]
+        symbol $cell $seed [file join $stage $cell.sym]
+        lappend files $cell.sch $cell.sym
+    }
+    foreach name $benches {
+        bench $record $name $seed [file join $stage $name.sch]
+        lappend files $name.sch
+    }
+
+    # xschem places a missing symbol as an empty box and carries on, so look them up first
+    set lookups {}
+    foreach symbol [dict keys $symbols] {
+        if {[file rootname $symbol] ni [::lavik::topology::cells]} {
+            append lookups "    if {!\[file exists \[abs_sym_path [list $symbol]\]\]} {\n"
+            append lookups "        error [list "symbol $symbol is not on XSCHEM_LIBRARY_PATH"]\n    }\n"
+        }
+    }
+
+    # a failing command must end xschem with a non-zero status, which it does not do by itself
+    set driver [file join $work generate.tcl]
+    ::lavik::write_file $driver "if {\[catch {\n$lookups$script} message\]} {\n    puts stderr \$message\n    exit 1\n}\n"
+    run_xschem generate $stage {} [list --script $driver] [file join $work generate.log]
+
+    foreach file $files {
+        set written [file join $stage $file]
+        if {![file exists $written]} {
+            error "lavik generate: xschem did not write $file, see [relative [file join $work generate.log]]"
+        }
+        set text [read_text $written]
+        if {[string first "v \{xschem version=" $text] != 0} {
+            error "lavik generate: $file from xschem has no version block"
+        }
+        set path [file join $folder $file]
+        if {[file exists $path] && [read_text $path] eq $text} {
+            continue
+        }
+        file copy -force $written $path
+        ::lavik::say "wrote [relative $path]"
+    }
+}
+
+# netlist
+
+proc ::lavik::generate::netlist_one {schematic name {ports {}}} {
+    set root $::lavik::root
+    set target [file join $root build netlist]
+    set output [file join $target $name]
+    if {![file exists $schematic]} {
+        error "lavik netlist: [relative $schematic] is missing, run lavik generate first"
+    }
+    file mkdir $target
+    file delete $output
+
+    set log [file join $root build xschem [file rootname $name].log]
+    run_xschem netlist [file dirname $schematic] "set top_is_subckt [expr {$ports ne {}}]" \
+        [list -n -o $target -N $name $schematic] $log
+    if {![file exists $output]} {
+        error "lavik netlist: xschem did not write [relative $output], see [relative $log]"
+    }
+
+    # xschem exits 0 with a symbol missing, and then comments the instance out
+    set text [read_text $output]
+    if {[regexp -line {^\*\s+(\S+) - +(\S+) +IS MISSING} $text -> instance symbol]} {
+        error "lavik netlist: no symbol $symbol for $instance in [relative $schematic], see [relative $log]"
+    }
+    set header ".subckt [file rootname $name] [join $ports]"
+    if {$ports ne {} && $header ni [split $text \n]} {
+        error "lavik netlist: [relative $output] lacks the line '$header'"
+    }
+    ::lavik::say "wrote [relative $output]"
+}
+
+proc ::lavik::generate::netlist {record} {
+    variable benches
+    set folder [file join $::lavik::root xschem]
+
+    # cells alone as subcircuits for LVS, testbenches as plain decks
+    foreach cell [::lavik::topology::cells] {
+        netlist_one [file join $folder $cell.sch] $cell.spice [::lavik::topology::ports $cell]
+    }
+    foreach name $benches {
+        netlist_one [file join $folder $name.sch] $name.spice
+    }
+}

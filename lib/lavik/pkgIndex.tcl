@@ -1,0 +1,6 @@
+package ifneeded lavik 0.1 [list apply {{dir} {
+    foreach file {lavik.tcl record.tcl topology.tcl generate.tcl layout.tcl} {
+        source [file join $dir $file]
+    }
+    package provide lavik 0.1
+}} $dir]

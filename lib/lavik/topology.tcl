@@ -1,0 +1,77 @@
+# terminals in the order d g s b; device kinds name rows of the sizing record
+namespace eval ::lavik::topology {
+    variable cells {
+        dac6_unit {
+            ports {VDD VSS VBN VCAS VLOW D IOUTP IOUTN}
+            devices {
+                MS  source     {NS VBN VSS VSS}
+                MC  cascode    {VX VCAS NS VSS}
+                MSP switch     {IOUTP GP VX VSS}
+                MSN switch     {IOUTN GN VX VSS}
+                MNI inverter_n {DB D VSS VSS}
+                MPI inverter_p {DB D VDD VDD}
+                MNP driver_n   {GP DB VLOW VSS}
+                MPP driver_p   {GP DB VDD VDD}
+                MNN driver_n   {GN D VLOW VSS}
+                MPN driver_p   {GN D VDD VDD}
+            }
+        }
+        dac6_bias {
+            ports {VDD VSS IREF VCAS VLOW}
+            devices {
+                MR1A source     {R1 IREF VSS VSS}
+                MR1B source     {NREF IREF R1 VSS}
+                MR2A source     {R2 IREF VSS VSS}
+                MR2B source     {NREF IREF R2 VSS}
+                MRC  cascode    {IREF VCAS NREF VSS}
+                MM   mirror     {NP IREF VSS VSS}
+                MP1  mirror_p   {NP NP VDD VDD}
+                MP2  mirror_p   {VCAS NP VDD VDD}
+                MP3  mirror_p   {VLOW NP VDD VDD}
+                MD   vcas_diode {VCAS VCAS VSS VSS}
+                ML   vlow_diode {VLOW VLOW VSS VSS}
+            }
+        }
+    }
+}
+
+proc ::lavik::topology::cells {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc ::lavik::topology::ports {cell} {
+    variable cells
+    return [dict get $cells $cell ports]
+}
+
+# name kind model w l ng d g s b, one list a device
+proc ::lavik::topology::devices {record cell} {
+    variable cells
+    set found {}
+    foreach {name kind terminals} [dict get $cells $cell devices] {
+        set sizes [dict get $record device $kind]
+        lappend found [list $name $kind [dict get $sizes model] \
+            [dict get $sizes w] [dict get $sizes l] [dict get $sizes ng] {*}$terminals]
+    }
+    return $found
+}
+
+proc ::lavik::topology::json {record} {
+    package require json::write
+    set parts {}
+    foreach cell [cells] {
+        set devices {}
+        foreach device [devices $record $cell] {
+            lassign $device name kind model w l ng d g s b
+            set terminals [lmap net [list $d $g $s $b] {json::write string $net}]
+            lappend devices [json::write object name [json::write string $name] \
+                kind [json::write string $kind] model [json::write string $model] \
+                w $w l $l ng $ng terminals [json::write array {*}$terminals]]
+        }
+        lappend parts $cell [json::write object \
+            ports [json::write array {*}[lmap port [ports $cell] {json::write string $port}]] \
+            devices [json::write array {*}$devices]]
+    }
+    return [json::write object {*}$parts]
+}

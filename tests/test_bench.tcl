@@ -1,0 +1,81 @@
+proc bench_deck {name} {
+    set path [file join $::harness::root build netlist $name.spice]
+    if {![file exists $path]} {
+        error "$path is missing: run make netlists"
+    }
+    return [read_file $path]
+}
+
+proc with_control {deck control} {
+    if {![regsub {(?wi)^\.control$.*^\.endc$} $deck ".control\n$control\n.endc" result]} {
+        error "the deck has no .control block"
+    }
+    return $result
+}
+
+proc with_bias {deck netlist} {
+    if {![regsub {(?wi)^\.subckt dac6_bias .*?^\.ends} $deck [string trim $netlist] result]} {
+        error "the deck holds no dac6_bias subcircuit"
+    }
+    return $result
+}
+
+# small-signal stack of the element at the unit bench's point
+set stack_control {
+op
+let idac = -i(vout)
+print idac v(xbias.nref) v(xunit.ns)
+print @n.xunit.xms.nsg13_lv_nmos[gm] @n.xunit.xms.nsg13_lv_nmos[gmb] @n.xunit.xms.nsg13_lv_nmos[gds]
+print @n.xunit.xmc.nsg13_lv_nmos[gm] @n.xunit.xmc.nsg13_lv_nmos[gmb] @n.xunit.xmc.nsg13_lv_nmos[gds]
+print @n.xunit.xmsp.nsg13_lv_nmos[gm] @n.xunit.xmsp.nsg13_lv_nmos[gmb] @n.xunit.xmsp.nsg13_lv_nmos[gds]
+}
+
+proc stack_rout {values} {
+    set resistance 0
+    foreach device {xms xmc xmsp} {
+        foreach part {gm gmb gds} {
+            set $part [value $values "@n.xunit.$device.nsg13_lv_nmos\[$part\]"]
+        }
+        set resistance [expr {$resistance + (1 + ($gm + $gmb) * $resistance) / $gds}]
+    }
+    return [expr {$resistance / 1e6}]
+}
+
+test unit_bench_against_stack {
+    set deck [bench_deck unit_tb]
+    set bench [values [ngspice [run_folder unit_bench] $deck]]
+    set point [values [ngspice [run_folder unit_stack] [with_control $deck $::stack_control]]]
+
+    near [value $bench iunit_ua] [expr {[value $point idac] * 1e6}] 0.001 "iunit_ua against the operating point"
+    set difference [expr {([value $point v(xbias.nref)] - [value $point v(xunit.ns)]) * 1000}]
+    expect {abs([value $bench ref_vds_mv] - $difference) < 0.5} \
+        "ref_vds_mv is [value $bench ref_vds_mv], the operating point gives $difference"
+    near [value $bench rout_mohm] [stack_rout $point] 0.25 "rout_mohm against gm, gmb and gds of the stack"
+}
+
+test stack_rout_by_hand {
+    set values {}
+    foreach device {xms xmc xmsp} numbers {{20e-6 4e-6 2e-6} {30e-6 5e-6 1e-6} {40e-6 8e-6 4e-6}} {
+        foreach part {gm gmb gds} number $numbers {
+            dict set values "@n.xunit.$device.nsg13_lv_nmos\[$part\]" $number
+        }
+    }
+    set source [expr {1 / 2e-6}]
+    set cascode [expr {$source + (1 + 35e-6 * $source) / 1e-6}]
+    set switch [expr {$cascode + (1 + 48e-6 * $cascode) / 4e-6}]
+    near [stack_rout $values] [expr {$switch / 1e6}] 1e-9 "stack_rout"
+}
+
+test startup_bench_starts {
+    set bench [values [ngspice [run_folder startup_bench] [bench_deck startup_tb]]]
+    set current [value $bench iunit_ua]
+    expect {$current > 3.88 && $current < 4.12} "iunit_ua is $current after the ramp"
+}
+
+# a copy mirror cascoded from VCAS and weaker than the VCAS diode holds the bias off
+test startup_bench_sees_stuck_bias {
+    set netlist [read_file [file join $::harness::root tests cases bias_stuck_copy.spice]]
+    set bench [values [ngspice [run_folder startup_stuck] [with_bias [bench_deck startup_tb] $netlist]]]
+    set current [value $bench iunit_ua]
+    expect {$current < 0.5} "iunit_ua is $current uA with a bias that should stay off"
+}
