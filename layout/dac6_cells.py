@@ -49,7 +49,10 @@ SPINE_GAP = 400
 RING_GAP = 600
 RING_WIDTH = 400
 RING_CORNER = 400
+LEAST_BAR = 400
+LEAST_TRACK = 600
 TAP_SIZE = '1u'
+TAP_REACH = 18000
 
 # floorplans: rows from the bottom, True where the row is mirrored and faces down
 PLANS = {
@@ -62,8 +65,7 @@ PLANS = {
         (['MR1A', 'MR1B'], False),
         (['MR2A', 'MR2B'], True),
         (['MM', 'MD'], False),
-        (['MRC', 'ML'], False),
-        (['MP1', 'MP2', 'MP3'], True),
+        (['MRC', 'ML', 'MP1', 'MP2', 'MP3'], True),
     ],
 }
 
@@ -81,10 +83,6 @@ def fail(message):
 
 def snap(value):
     return int(round(value / GRID)) * GRID
-
-
-def nm(value):
-    return int(round(value * 1000))
 
 
 # description
@@ -233,9 +231,9 @@ def build_device(layout, top_name, device, proxies):
         left = first + index * CONTACT_PITCH
         cell.shapes(contact).insert(pya.Box(left, contact_bottom, left + CONTACT, contact_bottom + CONTACT))
     gate_bar = pya.Box(first - METAL_END, gate_bottom, first + span + METAL_END, gate_bottom + GATE_BAR)
-    if gate_bar.width() < 400:
-        middle = gate_bar.center().x
-        gate_bar = pya.Box(snap(middle - 200), gate_bar.bottom, snap(middle - 200) + 400, gate_bar.top)
+    if gate_bar.width() < LEAST_BAR:
+        left = snap(gate_bar.center().x - LEAST_BAR / 2)
+        gate_bar = pya.Box(left, gate_bar.bottom, left + LEAST_BAR, gate_bar.top)
     cell.shapes(metal1).insert(gate_bar)
 
     drain_net, gate_net, source_net, bulk_net = device['terminals']
@@ -248,8 +246,9 @@ def build_device(layout, top_name, device, proxies):
     for item in pins[1:]:
         for x in item['candidates']:
             extent += pad_box(x, item['start'])
-    return {'name': device['name'], 'cell': cell, 'extent': extent, 'pins': pins,
-            'pmos': kind == 'pmos', 'bulk': bulk_net}
+    activ = pya.Region(cell.shapes(layer(layout, ACTIV))).bbox()
+    return {'name': device['name'], 'cell': cell, 'shift': 0, 'extent': extent, 'activ': activ,
+            'pins': pins, 'pmos': kind == 'pmos', 'bulk': bulk_net}
 
 
 def pin(net, metal, bar, candidates):
@@ -262,11 +261,16 @@ def pad_box(x, y):
     return pya.Box(x - PAD[0] // 2, y - PAD[1] // 2, x + PAD[0] // 2, y + PAD[1] // 2)
 
 
-def build_tap(layout, name, net, proxies):
+def build_tap(layout, name, net, macros, proxies):
     cell = static_cell(layout, name, 'ntap1', {'w': TAP_SIZE, 'l': TAP_SIZE}, proxies)
-    metal = boxes(cell, layout, METAL1)[0]
+    # center the tap on the tallest device's active area, so that the nwell stays a plain bar
+    reference = max((macro for macro in macros if macro['pmos']), key=lambda macro: macro['extent'].height())
+    body = cell.bbox()
+    shift = snap(reference['activ'].center().y - body.center().y)
+    metal = boxes(cell, layout, METAL1)[0].moved(0, shift)
+    extent = body.moved(0, shift) + pya.Box(body.left, reference['extent'].bottom, body.right, reference['extent'].top)
     candidates = list(range(metal.left + HALF, metal.right - HALF + 1, 10))
-    return {'name': name, 'cell': cell, 'extent': cell.bbox(), 'pmos': True, 'bulk': net,
+    return {'name': name, 'cell': cell, 'shift': shift, 'extent': extent, 'pmos': True, 'bulk': net,
             'pins': [pin(net, 'M1', metal, candidates)]}
 
 
@@ -285,32 +289,70 @@ def plan_rows(cell_name, devices):
         members = [device for device in left if device['model'].endswith('pmos') == pmos]
         if members:
             rows.append((members, mirrored))
-    for members, _ in rows:
-        if len({device['model'] for device in members}) > 1:
-            raise LayoutError(f"{cell_name}: a row mixes nmos and pmos ({', '.join(d['name'] for d in members)})")
-    return rows
+    # nmos first, so that the pmos, their tap and the nwell close the row
+    return [(sorted(members, key=lambda device: device['model'].endswith('pmos')), mirrored)
+            for members, mirrored in rows]
 
 
 def place_rows(layout, cell_name, rows, proxies):
     placed_rows = []
     for number, (members, mirrored) in enumerate(rows):
         macros = [build_device(layout, cell_name, device, proxies) for device in members]
-        if macros[0]['pmos']:
-            bulks = {macro['bulk'] for macro in macros}
-            if len(bulks) > 1:
-                raise LayoutError(f"{cell_name}: pmos bulks differ in one row ({', '.join(sorted(bulks))})")
-            macros.append(build_tap(layout, f'{cell_name}_ntap{number}', bulks.pop(), proxies))
+        if macros[-1]['pmos']:
+            macros = with_taps(layout, f'{cell_name}_ntap{number}', macros, proxies)
         placed_rows.append({'macros': macros, 'mirrored': mirrored,
                             'height': max(macro['extent'].height() for macro in macros)})
     return placed_rows
 
 
+def with_taps(layout, name, macros, proxies):
+    nmos = [macro for macro in macros if not macro['pmos']]
+    pmos = [macro for macro in macros if macro['pmos']]
+    bulks = {macro['bulk'] for macro in pmos}
+    if len(bulks) > 1:
+        raise LayoutError(f"pmos bulks differ in one row ({', '.join(sorted(bulks))})")
+    net = bulks.pop()
+
+    # a tap closes every stretch of pmos, so that no p+ active lies beyond LU.a of one
+    stretches, run = [[]], 0
+    for macro in pmos:
+        width = macro['extent'].width()
+        if run and run + width > TAP_REACH:
+            stretches.append([])
+            run = 0
+        if not run and width > TAP_REACH:
+            stretches[-1].append(None)
+        stretches[-1].append(macro)
+        run += width + DEVICE_GAP
+    result = list(nmos)
+    for stretch in stretches:
+        for macro in stretch + [None]:
+            if macro is None:
+                macro = build_tap(layout, f'{name}_{sum(map(is_tap, result))}', net, pmos, proxies)
+            result.append(macro)
+    return result
+
+
 def place_row_x(row):
-    x = 0
+    x, previous = 0, None
     for macro in row['macros']:
+        if previous is not None:
+            x += gap(previous, macro)
         macro['x'] = x
-        x += macro['extent'].width() + DEVICE_GAP
-    row['left'], row['right'] = 0, x - DEVICE_GAP
+        x += macro['extent'].width()
+        previous = macro
+    row['left'], row['right'] = 0, x
+
+
+def gap(left, right):
+    # the buried layer under a tap keeps NBL.e from nmos active
+    if (is_tap(left) or is_tap(right)) and not (left['pmos'] and right['pmos']):
+        return TAP_CHANNEL
+    return DEVICE_GAP
+
+
+def is_tap(macro):
+    return 'activ' not in macro
 
 
 def transform(macro, mirrored, y):
@@ -350,19 +392,18 @@ def choose_stubs(channels, ring_net):
     for channel, items in channels.items():
         wanted = [item for item in items
                   if item['net'] == ring_net or item['net'] in spine_nets or counts[item['net']][channel] > 1]
+        # the pins with the fewest places go first
         chosen = []
-        for side in ('lower', 'upper'):
-            for item in (item for item in wanted if item['side'] == side):
-                others = [stub for stub in chosen if stub['side'] != side and stub['metal'] == item['metal']]
-                xs = local_x(item)
-                same = [stub['x'] for stub in others if stub['net'] == item['net'] and stub['x'] in xs]
-                x = next((x for x in same + xs if clear(x, item['net'], others)), None)
-                if x is None:
-                    x = next((x for x in xs if clear(x, item['net'], [o for o in others if o['net'] == item['net']])), None)
-                if x is None:
-                    raise LayoutError(f"no room for the {item['metal']} stub of {item['macro']['name']} "
-                                      f"({item['net']}) in channel {channel}")
-                chosen.append({**item, 'x': x})
+        for item in sorted(wanted, key=lambda item: (len(item['candidates']), item['side'])):
+            others = [stub for stub in chosen if stub['side'] != item['side'] and stub['metal'] == item['metal']]
+            xs = local_x(item)
+            same = [stub['x'] for stub in others if stub['net'] == item['net'] and stub['x'] in xs]
+            strangers = [stub for stub in others if stub['net'] != item['net']]
+            x = next((x for x in same + xs if clear(x, item['net'], others)), None)
+            # else a bridge joins a stub of the same net, or the tracks are ordered
+            if x is None:
+                x = next((x for x in xs if clear(x, item['net'], strangers)), xs[0])
+            chosen.append({**item, 'x': x})
         stubs[channel] = chosen
     return stubs, spine_nets
 
@@ -428,9 +469,9 @@ def vertical(x, start, finish, overhang=END):
 
 def horizontal(x1, x2, y):
     low, high = min(x1, x2) - END, max(x1, x2) + END
-    if high - low < 600:
-        middle = (low + high) // 2
-        low, high = snap(middle - 300), snap(middle - 300) + 600
+    if high - low < LEAST_TRACK:
+        low = snap((low + high - LEAST_TRACK) / 2)
+        high = low + LEAST_TRACK
     return pya.Box(low, y - HALF, high, y + HALF)
 
 
@@ -439,7 +480,7 @@ def add_label(cell, layout, text, metal, box, port):
     if port:
         add_box(cell, layout, (number, PIN), box)
     center = box.center()
-    cell.shapes(layout.layer(number, TEXT)).insert(pya.Text(text, pya.Trans(center.x, center.y)))
+    cell.shapes(layout.layer(number, TEXT)).insert(pya.Text(text, pya.Trans(snap(center.x), snap(center.y))))
 
 
 # cells
@@ -473,7 +514,7 @@ def build_cell(layout, cell_name, body):
         layouts[channel] = assign_tracks(chosen, extra)
 
     # vertical stack
-    tapped = [any(macro['name'].startswith(f'{cell_name}_ntap') for macro in row['macros']) for row in rows]
+    tapped = [any(is_tap(macro) for macro in row['macros']) for row in rows]
     y, channel_y = 0, {}
     for number in range(len(rows) + 1):
         levels = layouts.get(number, (None, None, 0))[2]
@@ -493,15 +534,16 @@ def build_cell(layout, cell_name, body):
     for row in rows:
         for macro in row['macros']:
             macro['trans'] = transform(macro, row['mirrored'], row['y'])
-            top.insert(pya.CellInstArray(macro['cell'].cell_index(), macro['trans']))
+            placement = macro['trans'] * pya.Trans(0, False, 0, macro['shift'])
+            top.insert(pya.CellInstArray(macro['cell'].cell_index(), placement))
 
     # nwell over each pmos row
     for row in rows:
-        if row['macros'][0]['pmos']:
+        if row['macros'][-1]['pmos']:
             well = pya.Box()
-            for macro in row['macros']:
+            for macro in (macro for macro in row['macros'] if macro['pmos']):
                 found = pya.Region(macro['cell'].begin_shapes_rec(layer(layout, NWELL)))
-                well += (found.bbox().transformed(macro['trans']))
+                well += found.bbox().moved(0, macro['shift']).transformed(macro['trans'])
             add_box(top, layout, NWELL, well)
 
     # stubs, tracks and spines
@@ -509,6 +551,16 @@ def build_cell(layout, cell_name, body):
     spine_span = {}
     for channel, chosen in stubs.items():
         tracks, spans, _ = layouts[channel]
+        bridged = set()
+        for lower in (stub for stub in chosen if stub['side'] == 'lower'):
+            for upper in (stub for stub in chosen if stub['side'] == 'upper'):
+                if (lower['net'] == upper['net'] and lower['metal'] == upper['metal']
+                        and 0 < abs(lower['x'] - upper['x']) < STUB_CLEARANCE):
+                    track_y = channel_y[channel] + tracks[lower['net']] * TRACK_PITCH
+                    metal = METAL1 if lower['metal'] == 'M1' else METAL3
+                    low, high = sorted((lower['x'], upper['x']))
+                    add_box(top, layout, metal, pya.Box(low - HALF, track_y - END, high + HALF, track_y + END))
+                    bridged.add(id(upper))
         for stub in chosen:
             track_y = channel_y[channel] + tracks[stub['net']] * TRACK_PITCH
             start = stub['macro']['trans'] * pya.Point(0, stub['start'])
@@ -516,13 +568,16 @@ def build_cell(layout, cell_name, body):
             # a gate stub stops at the middle of its bar, clear of the drain bar beside it
             overhang = 0 if stub['metal'] == 'M1' else END
             add_box(top, layout, metal, vertical(stub['x'], start.y, track_y, overhang))
+            landed = id(stub) not in bridged
             if stub['metal'] == 'M1':
-                add_via(top, layout, VIA1, stub['x'], track_y)
+                if landed:
+                    add_via(top, layout, VIA1, stub['x'], track_y)
             else:
                 add_via(top, layout, VIA1, stub['x'], start.y)
                 add_box(top, layout, METAL2, pad_box(stub['x'], start.y))
                 add_via(top, layout, VIA2, stub['x'], start.y)
-                add_via(top, layout, VIA2, stub['x'], track_y)
+                if landed:
+                    add_via(top, layout, VIA2, stub['x'], track_y)
         for net, level in tracks.items():
             track_y = channel_y[channel] + level * TRACK_PITCH
             left, right = spans[net]
@@ -534,7 +589,7 @@ def build_cell(layout, cell_name, body):
                 add_via(top, layout, VIA2, spine_x[net], track_y)
                 low, high = spine_span.get(net, (track_y, track_y))
                 spine_span[net] = (min(low, track_y), max(high, track_y))
-            labelled.setdefault(net, ('M2', pya.Box(box.left, box.bottom, box.right, box.top)))
+            labelled.setdefault(net, ('M2', box))
     for net, (low, high) in spine_span.items():
         box = vertical(spine_x[net], low, high)
         add_box(top, layout, METAL3, box)
@@ -581,6 +636,7 @@ def build_cell(layout, cell_name, body):
 
     for index in proxies:
         layout.delete_cell(index)
+    top.transform(pya.Trans(-outer.left, -outer.bottom))
     return top, outer
 
 

@@ -54,3 +54,9 @@ test record_command_line {
         exec [file join $::harness::root bin lavik] record [file join $cases sizing_missing_unit_current.tcl]
     }
 }
+
+test record_zero_width {
+    refuses {*w of switch is '0', not a positive number*} {
+        lavik::record::load [file join $cases sizing_zero_width.tcl]
+    }
+}
