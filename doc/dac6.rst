@@ -121,3 +121,93 @@ These rows of the project hold at all seven corners of the specification, after 
      - 3.88 to 4.12 uA
 
 A rout_mohm of 20 Mohm bounds the single-ended INL from finite output resistance at 0.05 LSB. Meeting it at the lowest output voltage also shows that source, cascode and switch are saturated enough there.
+
+Layout
+------
+
+layout/dac6_cells.py draws both cells in KLayout with the kit's SG13_dev PCells, from the sizes of the record. Devices stand in rows with their source bars below and drain bars above. Metal2 tracks run in the channels between the rows, gates reach them on Metal1, and Metal3 spines on the right join the nets of different channels. A p+ ring on Metal1 ties the substrate to VSS around each cell, and every PMOS row sits in one n-well with its own taps to VDD. Every port is labelled on its pin metal in the top cell, and the inner nets (NS and VX in dac6_unit, NREF in dac6_bias) carry plain labels, so that the benches can probe them after extraction.
+
+In dac6_unit the source, cascode and switches form the bottom row, with VX kept short, and the driver rows sit above them. In dac6_bias the four reference devices fill the bottom two rows, with the mirror, cascode and diodes above.
+
+Results
+-------
+
+The figures below come from `signoff run signoff/dac6.toml` of this release, on netlists extracted from the layouts (build/signoff/dac6/spec/values.csv), and from the headroom tests of `make test`, which use the schematic netlists. drc, lvs and pex pass for both cells.
+
+.. list-table:: Rows after extraction
+   :header-rows: 1
+
+   * - Corner
+     - unit_current (uA)
+     - unit_rout (Mohm)
+     - ref_match (mV)
+     - startup_unit (uA)
+   * - tt
+     - 3.986
+     - 230
+     - -6.0
+     - 3.987
+   * - ss_hot
+     - 3.985
+     - 149
+     - -0.6
+     - 3.987
+   * - ss_cold
+     - 3.965
+     - 182
+     - 0.2
+     - 3.966
+   * - ff_hot
+     - 3.999
+     - 270
+     - -13.4
+     - 3.999
+   * - ff_cold
+     - 3.980
+     - 365
+     - -9.5
+     - 3.980
+   * - sf_low
+     - 3.979
+     - 179
+     - -1.5
+     - 3.980
+   * - fs_low
+     - 3.984
+     - 194
+     - -4.1
+     - 3.985
+
+.. list-table:: Headroom margins with the output at 0.80 V (mV)
+   :header-rows: 1
+
+   * - Corner
+     - source VDS over vdsat
+     - cascode VDS over vdsat + 50 mV
+     - reference cascode VDS over vdsat + 50 mV
+   * - ss_hot
+     - -8.5
+     - 50.9
+     - 40.0
+   * - ss_cold
+     - -11.7
+     - 126.6
+     - 144.9
+   * - ff_hot
+     - 19.3
+     - 253.1
+     - -45.1
+
+The source sits under its vdsat at both ss corners and the reference cascode keeps only 5 mV over its vdsat at ff_hot. These are the listed misses of tests/misses (finding 7 of the design review). The rows above hold in spite of them, because the reference and the element sit at the same drain voltage.
+
+.. list-table:: Cell sizes (signoff lvs)
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - dac6_unit
+     - 387.6
+   * - dac6_bias
+     - 672.6
+
+rout_mohm at tt was also computed by hand from gm, gmb and gds of source, cascode and switch at the bench's operating point on the schematic (test unit_bench_against_stack). Both give 230.0 Mohm. With the copy device of the bias cell cascoded from VCAS and made weaker than the VCAS diode, the startup bench reads 0.013 uA at tt (test startup_bench_sees_stuck_bias), so the bench does see a bias that stays off.

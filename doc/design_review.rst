@@ -35,7 +35,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
    * - 5
      - The headroom table ignored the switch's body effect: with its source at VX, the switch needs 0.58 V at ss_hot and 0.63 V at ss_cold, so VX is 0.50 and 0.45 V.
      - moderate
-     - The headroom rule uses the switch at its real source voltage and also holds for the reference cascode. The first-cut switch is 4 um wide, which raises VX by about 40 mV over the 1 um switch of the plan.
+     - The headroom rule uses the switch at its real source voltage and is applied to the reference cascode too. The first-cut switch is 4 um wide rather than the plan's 1 um, to raise VX.
      - Headroom tests of the element and reference stacks at ss_hot, ss_cold and ff_hot with the output at 0.80 V (make test). The source-bulk axis of the device tables comes with lavik characterise (open).
    * - 6
      - No step wrote the element currents that the views and the loop study read.
@@ -43,12 +43,12 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The static bench prints ielem_0 to ielem_62, and lavik elements runs it on the schematic and the extracted netlist.
      - The static bench and lavik elements (open).
    * - 7
-     - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 1 mV of the 50 mV over vdsat at ff_hot, and the source sits 4 mV under its vdsat at ss_cold. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
+     - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 5 mV of the 50 mV over vdsat at ff_hot, and the source sits 8.5 mV (ss_hot) and 11.7 mV (ss_cold) under its vdsat, in the headroom tests of make test. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
      - moderate
      - None in this slice. The VCAS diode was set to share the shortfall between the two corners. The ref_match row holds the reference drain within 20 mV of the element drain at every corner after extraction, and unit_current holds the current within 3 %. lavik size must treat both stacks when it replaces the first-cut record.
-     - Headroom tests (headroom_reference_ff_hot and headroom_source_ss_cold are listed misses in tests/misses), rows ref_match and unit_current.
+     - Headroom tests (headroom_reference_ff_hot, headroom_source_ss_hot and headroom_source_ss_cold are listed misses in tests/misses), rows ref_match and unit_current.
    * - 8
      - The VCAS loop can stay off at power-up. If the copy of the reference that feeds the VCAS branch is cascoded from VCAS, a state with no current at all exists, and every bench that forces 4 uA into IREF from a DC start rules it out.
      - serious
-     - The copy device MM has no cascode, so IREF rising to VDD turns it on and VCAS comes up. A startup bench ramps VDD from 0 V with a reference current that stops at VDD and reads the element current at the end. A bias with its copy cascoded from VCAS, and weaker than the VCAS diode, stays off in that bench (0.01 uA at tt), which shows that the bench can see the state. With a strong cascode (W/L of 5 against 0.19 for the diode) the loop still starts from subthreshold current, so the state depends on sizing.
-     - Row startup_unit at every corner, test startup_bench_sees_stuck_bias. The same ramp against full scale (row startup_full_scale) waits for the whole dac6 (open).
+     - The copy device MM has no cascode, so IREF rising to VDD turns it on and VCAS comes up. A startup bench ramps VDD from 0 V with a reference current that stops at VDD and reads the element current at the end. A bias with its copy cascoded from VCAS, and weaker than the VCAS diode, stays off in that bench (0.013 uA at tt in test startup_bench_sees_stuck_bias), which shows that the bench can see the state. With a copy cascode of the element cascode's size (10/2 um) the loop still starts from subthreshold current (test startup_bench_strong_cascoded_copy), so the state depends on sizing.
+     - Row startup_unit at every corner, tests startup_bench_sees_stuck_bias and startup_bench_strong_cascoded_copy. The same ramp against full scale (row startup_full_scale) waits for the whole dac6 (open).

@@ -50,7 +50,9 @@ test unit_bench_against_stack {
     set difference [expr {([value $point v(xbias.nref)] - [value $point v(xunit.ns)]) * 1000}]
     expect {abs([value $bench ref_vds_mv] - $difference) < 0.5} \
         "ref_vds_mv is [value $bench ref_vds_mv], the operating point gives $difference"
-    near [value $bench rout_mohm] [stack_rout $point] 0.25 "rout_mohm against gm, gmb and gds of the stack"
+    set hand [stack_rout $point]
+    puts [format "     rout_mohm %.1f from the bench, %.1f from the stack's gm, gmb and gds" [value $bench rout_mohm] $hand]
+    near [value $bench rout_mohm] $hand 0.25 "rout_mohm against gm, gmb and gds of the stack"
 }
 
 test stack_rout_by_hand {
@@ -77,5 +79,15 @@ test startup_bench_sees_stuck_bias {
     set netlist [read_file [file join $::harness::root tests cases bias_stuck_copy.spice]]
     set bench [values [ngspice [run_folder startup_stuck] [with_bias [bench_deck startup_tb] $netlist]]]
     set current [value $bench iunit_ua]
+    puts [format "     iunit_ua %.4f with the copy cascoded from VCAS" $current]
     expect {$current < 0.5} "iunit_ua is $current uA with a bias that should stay off"
+}
+
+# the same cascode at the element cascode's size starts from subthreshold current
+test startup_bench_strong_cascoded_copy {
+    set netlist [read_file [file join $::harness::root tests cases bias_strong_cascoded_copy.spice]]
+    set bench [values [ngspice [run_folder startup_strong] [with_bias [bench_deck startup_tb] $netlist]]]
+    set current [value $bench iunit_ua]
+    puts [format "     iunit_ua %.4f with the copy cascoded from VCAS by the element cascode's size" $current]
+    expect {$current > 3.88 && $current < 4.12} "iunit_ua is $current after the ramp"
 }
