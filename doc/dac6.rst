@@ -71,7 +71,7 @@ VCAS comes from a second branch. The mirror device MM copies the reference curre
 Sizes
 -----
 
-Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. The record of this release holds first-cut sizes, which lavik size will replace. Its source (2.5/10 um) runs at a gm/ID of about 6 at tt. The cascode (10/2 um) runs in weak inversion to keep its vdsat low, and the 4 um switch keeps VX as high as a switch that small allows.
+Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. The record of this release holds first-cut sizes, which lavik size will replace. Its source (2.5/10 um) runs in moderate inversion. The cascode (10/2 um) runs in weak inversion to keep its vdsat low, and the 4 um switch keeps VX as high as a switch that small allows.
 
 Headroom
 --------

@@ -1,5 +1,4 @@
-# first-cut sizes of dac6, kept until lavik size writes this file
-# source and cascode at tt: gm/ID 6.2, VX - NS - vdsat(cascode) 117 mV at ss_hot with the switch's body effect
+# a record whose cascode length carries a unit suffix
 
 cell dac6
 bits 6

@@ -1,5 +1,4 @@
-# first-cut sizes of dac6, kept until lavik size writes this file
-# the headroom of these sizes is tabled in doc/dac6.rst
+# a record whose switch width is 0, just past the positive limit
 
 cell dac6
 bits 6
