@@ -1,11 +1,12 @@
 CELL ?= dac6
 LAVIK := bin/lavik
+TABLES := build/tables/pelgrom.txt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup schematics netlists layout signoff test clean
+.PHONY: all setup schematics netlists layout tables plots signoff test clean
 
-all: netlists layout
+all: netlists layout tables plots
 
 setup:
 	bash scripts/setup.sh
@@ -19,10 +20,18 @@ netlists: schematics
 layout: setup
 	$(LAVIK) layout $(CELL)
 
+tables: $(TABLES)
+
+$(TABLES): lib/lavik/spice.tcl lib/lavik/tables.tcl lib/lavik/pelgrom.tcl | setup
+	$(LAVIK) characterise
+
+plots: tables
+	$(LAVIK) plot
+
 signoff: all
 	signoff run signoff/$(CELL).toml
 
-test: netlists
+test: netlists tables
 	tclsh tests/all.tcl
 
 clean:

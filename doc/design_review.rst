@@ -16,7 +16,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The sigma/I row takes element 31 against the reference, while the plan sized one device against the mean at tt. The first-cut source (1.9/8 um at 4 uA) mirrored from one equal device gave 0.94 % at tt and 1.10 % at ff_cold over 40 samples, where the plan predicted 0.64 %. The width offset and the higher gm/ID at ff_cold were left out.
      - serious
      - The reference is four unit sources, two in series and two in parallel, so the row measures 1.12 sigma_d. The source is sized for sqrt(sigma_d^2 + sigma_ref^2) with the width and length terms, at ff_cold, for 0.70 %.
-     - dac6_bias holds the four-unit reference. The sizing test against a 200-sample Monte Carlo at ff_cold comes with lavik size, and the sigma_unit row with the static bench (both open).
+     - dac6_bias holds the four-unit reference. The fitted Pelgrom model against a 200-sample Monte Carlo of the first-cut source at ff_cold (test pelgrom_predicts_ff_cold). The sizing step and the sigma_unit row with the static bench (both open).
    * - 2
      - An opened drain strap on one element leaves 62 x 4 uA = 248 uA, inside the full-scale row, so a fault entry against full scale catches nothing.
      - serious
@@ -36,7 +36,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The headroom table ignored the switch's body effect: with its source at VX, the switch needs 0.58 V at ss_hot and 0.63 V at ss_cold, so VX is 0.50 and 0.45 V.
      - moderate
      - The headroom rule uses the switch at its real source voltage and is applied to the reference cascode too. The first-cut switch is 4 um wide rather than the plan's 1 um, to raise VX.
-     - Headroom tests of the element and reference stacks at ss_hot, ss_cold and ff_hot with the output at 0.80 V (make test). The source-bulk axis of the device tables comes with lavik characterise (open).
+     - Headroom tests of the element and reference stacks at ss_hot, ss_cold and ff_hot with the output at 0.80 V (make test). The device tables of lavik characterise carry source-bulk voltages of 0, 0.3 and 0.5 V.
    * - 6
      - No step wrote the element currents that the views and the loop study read.
      - moderate
@@ -52,3 +52,33 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - serious
      - The copy device MM has no cascode, so IREF rising to VDD turns it on and VCAS comes up. A startup bench ramps VDD from 0 V with a reference current that stops at VDD and reads the element current at the end. A bias with its copy cascoded from VCAS, and weaker than the VCAS diode, stays off in that bench (0.013 uA at tt in test startup_bench_sees_stuck_bias), which shows that the bench can see the state. With a copy cascode of the element cascode's size (10/2 um) the loop still starts from subthreshold current (test startup_bench_strong_cascoded_copy), so the state depends on sizing.
      - Row startup_unit at every corner, tests startup_bench_sees_stuck_bias and startup_bench_strong_cascoded_copy. The same ramp against full scale (row startup_full_scale) waits for the whole dac6 (open).
+   * - 9
+     - The shared VLOW line collapses under the gate charge of 63 switches. Sixty-three first-slice elements with the first-slice bias cell settled in 8.6 to 14.9 ns at the seven corners, against 5 ns. VLOW, sunk only by a 1/1 um diode at 4 uA, rose from 0.41 to 0.74 V at tt, and the off-going gates hung near 1.1 V. With VLOW held ideal the same bench settled in 3.1 to 3.5 ns.
+     - serious
+     - A VLOW branch sized to sink its charge, a PMOS capacitor on VLOW and NMOS capacitors on VCAS and VBN, all sized by the tool. The settle bench prints the excursions of the three lines.
+     - Settle rows on the schematic and after extraction at seven corners, with the excursions against the tool's estimates (open).
+   * - 10
+     - A VLOW capacitor sized for a 20 mV step still fails at ss_cold, because the driver NMOS has 23 mV of overdrive with its source at 0.47 V. An 18.3 pF capacitor gave 5.47 ns; 6,800 um2 gave 3.83 ns.
+     - serious
+     - VDD,min - VLOW,max - Vth(VSB) must be at least 150 mV at ss_cold, with the step and the drift counted in VLOW,max, so VLOW sits near 0.3 V there.
+     - The sizing report's overdrive at every corner and the settle rows at ss_cold (open).
+   * - 11
+     - At 100 MS/s VLOW pumps up and the DAC stops steering at ss_cold. Half the elements toggling every 10 ns push about 19 uA into VLOW, which drifted from 0.47 to 0.56 V within 100 ns, after which both switches of every element conducted.
+     - serious
+     - VLOW sinks the worst average charge current, every element toggling (about 37 uA), within the overdrive rule. A busy bench toggles every element for 2 us at 100 MS/s, then steps, at tt, ss_cold and ff_hot.
+     - Busy rows and vlow_drift_mv (open).
+   * - 12
+     - The VBN budget of 0.5 mV a step cannot be met by the charge into VBN, because 90 % of its disturbance comes through the reference cascode from VCAS. VBN moved 1.27 mV at ss_cold and 0.11 mV with VCAS held ideal, and a decoupling capacitor sized from the charge under-predicted VBN by 2.5 times.
+     - moderate
+     - The VCAS capacitor is sized for the VBN budget, or the reference cascode's gate is filtered from VCAS. The tool's estimates are printed beside the settle bench's excursions.
+     - vbn_step_mv against the estimate, and the settle rows (open).
+   * - 13
+     - CI time does not close on 2 cores: 240 static samples at up to 26 s and 21 settle runs at 186 s of processor time are at least 165 core-minutes, 21 minutes on 8 cores and 83 on 2.
+     - moderate
+     - The L-halved fault is caught by a DNL row without mismatch at seven corners. The settle bench's time step is chosen by an accuracy run. Times are tabled for 8 and 2 cores, and no row, corner or sample is dropped.
+     - The CI time table and the CI run, for the steps built so far.
+   * - 14
+     - The plan's formula for one device's current error, sqrt(((gm/ID)^2 AVT^2 + AB^2) / (2 W L) + 2 (dW/W)^2 + 2 (dL/L)^2) / sqrt(2) with pair coefficients, halves the variance of the area terms. For the first-cut source at ff_cold with the fitted coefficients it gives 0.61 %, where one device of the 200-sample mirror Monte Carlo has 1.118 % / sqrt(2) = 0.79 %.
+     - moderate
+     - The characterisation states its convention once, as the pair variance (gm/ID)^2 AVT^2 / (W L) + AB^2 / (W L) + (AW/W)^2 + (AL/L)^2, and a single device as the pair sigma over sqrt(2). The sizing step must use it.
+     - Test pelgrom_predicts_ff_cold (1.104 % predicted for the pair against 1.118 % over 200 samples). The sizing step (open).

@@ -4,7 +4,12 @@ namespace eval ::lavik {
   record CELL|FILE [--json FILE]   read and check a sizing record
   generate CELL                    write schematics, symbols and testbenches through xschem
   netlist CELL                     netlist the schematics and testbenches into build/netlist
-  layout CELL                      draw the cells in KLayout into build/gds}
+  layout CELL                      draw the cells in KLayout into build/gds
+  characterise [--jobs N] [--kit KIT] [--corners LIST] [--devices LIST]
+                                   device tables and the Pelgrom fit into build/tables
+  lookup DEVICE CORNER TEMP -l UM -vds V -vsb V (-vgs V | -gmid 1/V | -idw uA/um)
+                                   one point of the device tables
+  plot                             gm/ID against ID/W at tt into build/plots}
 }
 
 proc ::lavik::say {text} {
@@ -59,8 +64,59 @@ proc ::lavik::main {arguments} {
             }
             layout::run [record_of [lindex $arguments 0]]
         }
+        characterise {
+            characterise {*}$arguments
+        }
+        lookup {
+            set arguments [lassign $arguments device corner temp]
+            if {$temp eq ""} {
+                error $usage
+            }
+            dict for {name value} [tables::lookup $device $corner $temp {*}$arguments] {
+                puts [format "%-6s %.6g" $name $value]
+            }
+        }
+        plot {
+            if {[llength $arguments]} {
+                error $usage
+            }
+            plot::run
+        }
         default {
             error $usage
         }
     }
+}
+
+proc ::lavik::characterise {args} {
+    variable usage
+    set kit ihp-sg13g2
+    set jobs [spice::processors]
+    set corners $tables::corners
+    set devices $tables::devices
+    if {[llength $args] % 2} {
+        error $usage
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            --kit {set kit $value}
+            --jobs {set jobs $value}
+            --corners {set corners [split $value ,]}
+            --devices {set devices [split $value ,]}
+            default {error $usage}
+        }
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "lavik characterise: --jobs '$jobs' is not a positive whole number"
+    }
+    spice::models $kit
+    foreach device $devices {
+        tables::check_device $device
+    }
+    foreach corner $corners {
+        tables::check_corner $corner 27
+    }
+    file delete [pelgrom::path]
+    tables::build $kit $jobs $corners $tables::temperatures $devices
+    pelgrom::build $kit $jobs $devices
 }

@@ -1,17 +1,17 @@
 # Lavik
 
-Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds the element (dac6_unit) and the bias cell (dac6_bias) of dac6, drawn and signed off. The design is described in doc/dac6.rst.
+Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds the element (dac6_unit) and the bias cell (dac6_bias) of dac6, drawn and signed off, and the device tables and Pelgrom fit from which the sizes will be chosen. The design is described in doc/dac6.rst and the characterisation in doc/characterisation.rst.
 
 ## Set-up and use
 
 On a fresh machine two commands do all the set-up:
 
     make signoff              # installs what is missing, builds everything, runs signoff run signoff/dac6.toml
-    make test                 # builds the netlists and runs the tests
+    make test                 # builds the netlists and the device tables, and runs the tests
 
-`make test` ends with a line 'N passed, N failed'. CI (`.ci/run`) builds the schematics, netlists and layouts from source, runs the tests, runs the benches on the schematics (`signoff sim signoff/dac6.toml unit --schematic`, and the same for `startup`), runs `signoff run signoff/dac6.toml` and prints signoff/pending.
+`make test` ends with a line 'N passed, N failed'. Both commands build the device tables once (`make tables`, about 2.5 minutes on 8 cores). CI (`.ci/run`) builds the schematics, netlists and layouts from source, runs the tests, runs the benches on the schematics (`signoff sim signoff/dac6.toml unit --schematic`, and the same for `startup`), runs `signoff run signoff/dac6.toml` and prints signoff/pending.
 
-The project needs these tools on PATH: `signoff` (the sign-off command), ngspice, xschem, KLayout, Magic and Netgen, with the IHP SG13G2 PDK under $PDK_ROOT. Sign-off is only what `signoff run` prints as its last line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists the open items of the specification.
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice, xschem, KLayout, Magic and Netgen, with the IHP SG13G2 PDK under $PDK_ROOT. scripts/setup.sh installs Tcl, tcllib and gnuplot from Debian's packages where they are missing. Sign-off is only what `signoff run` prints as its last line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists the open items of the specification.
 
 ## Steps
 
@@ -21,6 +21,9 @@ The project needs these tools on PATH: `signoff` (the sign-off command), ngspice
 | `bin/lavik generate dac6` (`make schematics`) | sizing record | xschem/ schematics, symbols and testbenches (committed) |
 | `bin/lavik netlist dac6` (`make netlists`) | xschem/ | build/netlist/ SPICE netlists |
 | `bin/lavik layout dac6` (`make layout`) | sizing record | build/gds/dac6_unit.gds, build/gds/dac6_bias.gds |
+| `bin/lavik characterise` (`make tables`) | the kit's models | build/tables/ device tables, pelgrom.txt and pelgrom_points.txt |
+| `bin/lavik lookup DEVICE CORNER TEMP -l L -vds V -vsb V -gmid G` | build/tables/ | one table point, printed |
+| `bin/lavik plot` (`make plots`) | build/tables/ | build/plots/ gm/ID against ID/W at tt |
 | `make signoff` | all of the above | build/signoff/dac6/report.json |
 
 The sizing record holds every device size, so the schematic writer and the layout generator never type a size of their own. Generated files that are committed name their generator in their first lines. GDS, netlists and simulation output stay in build/ and are never committed.
@@ -35,4 +38,4 @@ The sizing record holds every device size, so the schematic writer and the layou
 | layout/ | KLayout generator of the cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests, test inputs written here (cases/) and taken from elsewhere (fixtures/) |
-| doc/ | reference manual, design review and CI time table |
+| doc/ | reference manual (dac6, characterisation), design review and CI time table |
