@@ -59,7 +59,7 @@ The tables are plain text, one file a device, corner, temperature and length, at
      - fF/um
      - drain capacitance, intrinsic cdd plus the drain overlap and the junction (cjd)
 
-The intrinsic capacitances that PSP reports leave out the overlaps and the junctions, which are 15 % of the gate capacitance and two thirds of the drain capacitance of a 2/1 um device in saturation. The three capacitance columns therefore add them, and the test tables_capacitance_against_ac holds each against the imaginary current of an ac run at 1 MHz within 2 %. The junction capacitance follows the kit's default source and drain areas of a one-finger device.
+The intrinsic capacitances that PSP reports leave out the overlaps and the junctions. For a 2/1 um device at VGS = VDS = 0.6 V the overlaps are 14 % of the gate capacitance, and the overlap and junction 97 % of the drain capacitance. The three capacitance columns therefore add them, and the test tables_capacitance_against_ac holds each against the imaginary current of an ac run at 1 MHz within 2 %. The junction capacitance follows the kit's default source and drain areas of a one-finger device.
 
 The tables of all five corners, three temperatures and two devices take about 670 MB.
 
@@ -197,7 +197,7 @@ The model card sets one-device sigmas of the threshold (delvto_mm), the mobility
      - 5.66
      - 2.83
 
-AVT agrees with the card within 0.5 % for both devices, and AB within 8 % (test pelgrom_against_model_card holds both within 10 %). The width and length terms come out up to 21 % under the card. The current of a short device depends less on its length than 1/L, because its threshold rolls off with length, and a threshold shift of the narrow PMOS partly offsets its width error. The fit carries those effects as smaller offsets and absorbs part of them into AB, which is why the PMOS AB is 8 % over the card.
+AVT agrees with the card within 0.5 % for both devices, and AB within 8 % (test pelgrom_against_model_card holds both within 10 %). The width and length terms come out 13 % to 21 % under the card. The fit takes the sensitivity of the current to a width or length error as exactly 1/W or 1/L, which the kit's model does not follow at every shape. The current-factor variances in build/tables/pelgrom_points.txt lie up to 24 % below what the formula gives with the card's sigmas on the narrow PMOS shapes, and up to 28 % below on the short NMOS shapes. The fit carries those shapes with smaller offsets and absorbs part of the difference into AB, which is why the PMOS AB is 8 % over the card.
 
 The fit is held against a separate Monte Carlo of the plan's first-cut source, 1.9/8 um at 4 uA, mirrored from one equal device at ff_cold (mos_ff_mismatch, -20 C) with seeds 1 to 200. gm/ID at 4 uA is read from the ff, -20 C tables. Test pelgrom_predicts_ff_cold measures 1.118 % over the 200 samples, and the fit predicts 1.104 % at the table's gm/ID of 7.42, 1.3 % apart and within the 15 % that the test allows.
 
@@ -206,7 +206,4 @@ Plots
 
 ``make plots`` (``bin/lavik plot``, which needs gnuplot) draws gm/ID against ID/W at tt, 27 C, VDS of 0.6 V and VSB of 0, for L of 0.13, 0.5, 2 and 8 um, into build/plots/gmid_sg13_lv_nmos_tt.png and build/plots/gmid_sg13_lv_pmos_tt.png. The peak gm/ID of the long devices is 31 to 32 1/V.
 
-Run time
---------
-
-The tables take about three quarters of the processor time and the Monte Carlo the rest. The times of CI are in the CI time table.
+The run time of ``lavik characterise`` is given in the CI time table.

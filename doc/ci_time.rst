@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI runs every step of this release in under a minute on the 8-core machine. The table gives each step's processor time in core-minutes, measured with /usr/bin/time (user plus system time) on that machine, from a clean build folder. The whole .ci/run on a fresh clone with an empty HOME took 58.5 s of wall time and 1.76 core-minutes.
+CI runs every step of this release in under five minutes on the 8-core machine. The table gives each step's processor time in core-minutes, measured with /usr/bin/time (user plus system time) on that machine, from a clean build folder. The whole .ci/run on a fresh clone with an empty HOME took 272 s of wall time and 19.2 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -11,13 +11,21 @@ CI runs every step of this release in under a minute on the 8-core machine. The 
      - Wall (s)
      - Core-minutes
    * - build
-     - make all (schematics, netlists, layouts)
+     - make schematics, netlists and layouts
      - 5.0
      - 0.08
+   * - tables
+     - bin/lavik characterise (8 jobs)
+     - 158.0
+     - 15.65
+   * - plots
+     - bin/lavik plot
+     - 5.9
+     - 0.10
    * - tests
-     - make test
-     - 35.2
-     - 0.60
+     - make test, with the tables built
+     - 76.3
+     - 2.14
    * - schematic check
      - signoff sim signoff/dac6.toml unit --schematic, and startup
      - 3.9
@@ -40,7 +48,7 @@ CI runs every step of this release in under a minute on the 8-core machine. The 
      - 0.34
    * - sum
      -
-     - 61.6
-     - 1.88
+     - 272.6
+     - 19.17
 
-Spread evenly, the sum is 0.24 minutes on 8 cores and 0.94 minutes on 2 cores. Most steps run serially, so the wall time on 8 cores stays near the measured minute. The tests spend most of their time starting KLayout once for each refused layout description. The steps of the static bench under Monte Carlo, which will dominate CI, are not built yet.
+Spread evenly, the sum is 2.4 minutes on 8 cores and 9.6 minutes on 2 cores. The tables are 30 ngspice runs of 9 to 13 s each (one device at one corner and temperature), and the Pelgrom Monte Carlo is 10 runs, a nominal run and four runs of 50 seeds for each device. Each run's sweeps are turned into tables in the one Tcl process that collects the runs, about 2.5 s a table, so the 30 tables hold that process for about 75 s. The tests include a 200-sample mirror Monte Carlo and start KLayout once for each refused layout description. The steps of the static bench under Monte Carlo, which will dominate CI, are not built yet.

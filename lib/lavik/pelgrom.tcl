@@ -270,24 +270,7 @@ proc ::lavik::pelgrom::card {kit device} {
 proc ::lavik::pelgrom::coefficients {device} {
     variable columns
     set path [path]
-    if {![file readable $path]} {
-        error "Pelgrom fit $path is missing; run lavik characterise"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set header {}
-    foreach line $lines {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {$header eq ""} {
-            set header $line
-            if {$header ne [join $columns]} {
-                error "Pelgrom fit $path: header '$header' does not name the columns [join $columns]"
-            }
-            continue
-        }
+    foreach {number line} [::lavik::tables::records $path "Pelgrom fit" $columns] {
         if {[llength $line] != [llength $columns]} {
             error "Pelgrom fit $path: '$line' does not hold [llength $columns] fields"
         }
@@ -332,7 +315,7 @@ proc ::lavik::pelgrom::build {kit jobs devices} {
     }
     set found [dict create]
     ::lavik::spice::run_all $kit $runs $jobs
-    write $kit $devices
+    write $devices
 }
 
 proc ::lavik::pelgrom::collect {device folder output} {
@@ -344,9 +327,10 @@ proc ::lavik::pelgrom::collect {device folder output} {
     flush stdout
 }
 
-proc ::lavik::pelgrom::write {kit devices} {
+proc ::lavik::pelgrom::write {devices} {
     variable found
     variable samples
+    variable copies
     variable convention
     variable columns
     variable temp
@@ -370,12 +354,12 @@ proc ::lavik::pelgrom::write {kit devices} {
             set area [expr {$width * $length}]
             lappend points [format "%s %g %g %g %.4g %g %.4g %.4g %.4g %.4g %.4g" $device $width $length \
                 $weak $weak_gmid $strong $strong_gmid \
-                [expr {1e3 * sqrt($threshold_variance)}] [expr {1e3 * [dict get $coefficients avt] * 1e-3 / sqrt($area)}] \
+                [expr {1e3 * sqrt($threshold_variance)}] [expr {[dict get $coefficients avt] / sqrt($area)}] \
                 [expr {1e2 * sqrt($factor_variance)}] \
                 [expr {1e2 * [pair_sigma [dict replace $coefficients avt 0] $width $length 0]}]]
         }
     }
-    set header "# Pelgrom fit from mos_tt_mismatch at $temp C, seeds 1 to $samples; written by lavik characterise\n# $convention"
+    set header "# Pelgrom fit from mos_tt_mismatch at $temp C, seeds 1 to $samples, $copies pairs of each geometry a seed; written by lavik characterise\n# $convention"
     ::lavik::write_file [path] "$header\n[join $columns]\n[join $fits \n]\n"
     ::lavik::write_file [points_path] "$header\ndevice w\[um\] l\[um\] vgs_weak\[V\] gmid_weak\[1/V\] vgs_strong\[V\] gmid_strong\[1/V\] sigma_vt\[mV\] fit_vt\[mV\] sigma_beta\[%\] fit_beta\[%\]\n[join $points \n]\n"
     puts "characterise: Pelgrom coefficients, $convention"

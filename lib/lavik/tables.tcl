@@ -193,6 +193,40 @@ proc ::lavik::tables::write_tables {device corner temp folder} {
 
 # reading
 
+# data lines of a text table after its comments and its header, each with its line number
+proc ::lavik::tables::records {path what columns} {
+    if {![file readable $path]} {
+        error "$what $path is missing; run lavik characterise"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set header {}
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$header eq ""} {
+            set header $line
+            if {$header ne [join $columns]} {
+                error "$what $path: header '$header' does not name the columns [join $columns]"
+            }
+            continue
+        }
+        lappend records $number $line
+    }
+    if {$header eq ""} {
+        error "$what $path has no header"
+    }
+    if {![llength $records]} {
+        error "$what $path has no rows"
+    }
+    return $records
+}
+
 proc ::lavik::tables::load {device corner temp length} {
     variable loaded
     variable columns
@@ -200,42 +234,17 @@ proc ::lavik::tables::load {device corner temp length} {
     if {[info exists loaded($path)]} {
         return $loaded($path)
     }
-    if {![file readable $path]} {
-        error "table $path is missing; run lavik characterise"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
 
     set count [llength $columns]
     set number {(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
     set row_pattern "^\\s*${number}(?:\\s+${number}){[expr {$count - 1}]}\\s*\$"
-    set header {}
     set rows [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {$header eq ""} {
-            set header $line
-            if {$header ne [join $columns]} {
-                error "table $path: header '$header' does not name the columns [join $columns]"
-            }
-            continue
-        }
+    foreach {line_number line} [records $path table $columns] {
         if {![regexp $row_pattern $line]} {
             error "table $path line $line_number: not $count numbers: '[string range $line 0 80]'"
         }
         set values [lassign $line bulk drain]
         dict lappend rows [list [format %g $bulk] [format %g $drain]] $values
-    }
-    if {$header eq ""} {
-        error "table $path has no header"
-    }
-    if {![dict size $rows]} {
-        error "table $path has no rows"
     }
 
     set bulks [lsort -real -unique [lmap key [dict keys $rows] {lindex $key 0}]]
