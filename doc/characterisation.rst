@@ -1,7 +1,7 @@
 Device characterisation
 =======================
 
-Every size that Lavik chooses is read from tables of the kit's own models. ``lavik characterise`` runs ngspice in batch mode on sg13_lv_nmos and sg13_lv_pmos with PDK set to ihp-sg13g2, the kit's .spiceinit and the cornerMOSlv sections mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, at -20 C, 27 C and 85 C. The same command fits the Pelgrom coefficients of both devices from a fixed-seed Monte Carlo of device pairs. No matching constant is typed into the project. ``make tables`` runs it, and CI builds the tables and the fit from source on every run.
+Lavik chooses its sizes from tables of the kit's own models, built by ``lavik characterise`` (the sizing step that reads them is not built yet). ``lavik characterise`` runs ngspice in batch mode on sg13_lv_nmos and sg13_lv_pmos with PDK set to ihp-sg13g2, the kit's .spiceinit and the cornerMOSlv sections mos_tt, mos_ss, mos_ff, mos_sf and mos_fs, at -20 C, 27 C and 85 C. The same command fits the Pelgrom coefficients of both devices from a fixed-seed Monte Carlo of device pairs. No matching constant is typed into the project. ``make tables`` runs it, and CI builds the tables and the fit from source on every run.
 
 Each corner, temperature and device is one ngspice run in its own folder under build/characterise/, with one thread, and the runs are spread over the machine's cores (``--jobs N``, default the number of processors). A progress line is printed as each run finishes.
 
@@ -98,7 +98,7 @@ The lookup was compared with direct ngspice operating points at 40 fixed pseudo-
 Table points
 ------------
 
-The points below were printed by ``bin/lavik lookup`` from the tables of ``make tables``. The first three are the plan's first-cut unit source (1.9/8 um at 4 uA), whose gm/ID of 6.2 at tt and 7.4 at ff_cold sets the size of the sigma/I row. VSB is 0 unless given.
+The points below were printed by ``bin/lavik lookup`` from the tables of ``make tables``. The first three are the plan's first-cut unit source (1.9/8 um at 4 uA). Its gm/ID is highest at ff_cold, the corner at which the sigma/I row is sized. VSB is 0 unless given.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The model card sets one-device sigmas of the threshold (delvto_mm), the mobility
      - 5.66
      - 2.83
 
-AVT agrees with the card within 0.5 % for both devices, and AB within 8 % (test pelgrom_against_model_card holds both within 10 %). The width and length terms come out 13 % to 21 % under the card. The fit takes the sensitivity of the current to a width or length error as exactly 1/W or 1/L, which the kit's model does not follow at every shape. The current-factor variances in build/tables/pelgrom_points.txt lie up to 24 % below what the formula gives with the card's sigmas on the narrow PMOS shapes, and up to 28 % below on the short NMOS shapes. The fit carries those shapes with smaller offsets and absorbs part of the difference into AB, which is why the PMOS AB is 8 % over the card.
+AVT agrees with the card within 0.5 % for both devices, and AB within 8 % (test pelgrom_against_model_card holds both within 10 %). The width and length terms come out 13 % to 21 % under the card. The fit takes the sensitivity of the current to a width or length error as exactly 1/W or 1/L, which the kit's model does not follow at every shape. The current-factor variances in build/tables/pelgrom_points.txt lie up to 24 % below what the formula gives with the card's sigmas on the narrow PMOS shapes, and up to 28 % below on the short NMOS shapes. The fit carries those shapes with smaller offsets, and the PMOS AB, which the shapes separate least well from the offsets, comes out 8 % over the card.
 
 The fit is held against a separate Monte Carlo of the plan's first-cut source, 1.9/8 um at 4 uA, mirrored from one equal device at ff_cold (mos_ff_mismatch, -20 C) with seeds 1 to 200. gm/ID at 4 uA is read from the ff, -20 C tables. Test pelgrom_predicts_ff_cold measures 1.118 % over the 200 samples, and the fit predicts 1.104 % at the table's gm/ID of 7.42, 1.3 % apart and within the 15 % that the test allows.
 
