@@ -86,7 +86,7 @@ proc ::harness::ngspice {folder deck} {
     set channel [open $path w]
     puts $channel $deck
     close $channel
-    set ::env(PDK) ihp-sg13g2
+    ::lavik::spice::environment ihp-sg13g2
     set here [pwd]
     cd $folder
     set code [catch {exec ngspice -b deck.spice 2>@1} output]
@@ -94,11 +94,7 @@ proc ::harness::ngspice {folder deck} {
     set channel [open [file join $folder deck.log] w]
     puts $channel $output
     close $channel
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|is not available or has zero length} $line]} {
-            error "ngspice: [string trim $line] (see $folder/deck.log)"
-        }
-    }
+    ::lavik::spice::check_log $folder $output
     if {$code} {
         error "ngspice exited with an error (see $folder/deck.log)"
     }

@@ -58,20 +58,6 @@ proc ::lavik::spice::environment {kit} {
     set ::env(OMP_NUM_THREADS) 1
 }
 
-proc ::lavik::spice::run {kit folder} {
-    environment $kit
-    set here [pwd]
-    cd $folder
-    set code [catch {exec {*}[command $folder] 2>@1} output]
-    cd $here
-    ::lavik::write_file [file join $folder ngspice.log] $output
-    check_log $folder $output
-    if {$code} {
-        error "ngspice in $folder exited with an error, see ngspice.log"
-    }
-    return $output
-}
-
 # runs are {folder script} pairs, script called with the folder and the log text when a run ends
 proc ::lavik::spice::run_all {kit runs jobs} {
     variable running
