@@ -53,11 +53,8 @@ proc ::lavik::pelgrom::netlist {device section} {
     return [join $lines \n]\n
 }
 
-proc ::lavik::pelgrom::vectors {device outputs {copies 0}} {
+proc ::lavik::pelgrom::vectors {device outputs copies} {
     variable geometries
-    if {!$copies} {
-        set copies $::lavik::pelgrom::copies
-    }
     set names {}
     foreach index [::lavik::tables::range [llength $geometries]] {
         for {set copy 0} {$copy < $copies} {incr copy} {
@@ -75,9 +72,10 @@ proc ::lavik::pelgrom::vectors {device outputs {copies 0}} {
 # the currents are saved before each op because a print of an unsaved device parameter is slow
 proc ::lavik::pelgrom::driver {device seeds} {
     variable gates
+    variable copies
     set sign [expr {$device eq "sg13_lv_pmos" ? -1 : 1}]
     lassign [dict get $gates $device] weak strong
-    set names [vectors $device ids]
+    set names [vectors $device ids $copies]
     set lines [list "* mismatch pairs of $device, seeds [lindex $seeds 0] to [lindex $seeds end]" \
         .control "set num_threads=1"]
     foreach seed $seeds {

@@ -310,29 +310,20 @@ proc ::lavik::tables::weights {axis value what {logarithmic 0}} {
     set index [lsearch -real -sorted -bisect $axis $value]
     set first [expr {max(0, min($index - 1, $count - 4))}]
     set last [expr {min($count - 1, $first + 3)}]
-    set transform [expr {$logarithmic ? "log" : "double"}]
-    set x [$transform $value]
+    set x [expr {$logarithmic ? log($value) : double($value)}]
     set result {}
     for {set j $first} {$j <= $last} {incr j} {
         set weight 1.0
-        set xj [$transform [lindex $axis $j]]
+        set xj [expr {$logarithmic ? log([lindex $axis $j]) : double([lindex $axis $j])}]
         for {set k $first} {$k <= $last} {incr k} {
             if {$k != $j} {
-                set xk [$transform [lindex $axis $k]]
+                set xk [expr {$logarithmic ? log([lindex $axis $k]) : double([lindex $axis $k])}]
                 set weight [expr {$weight * ($x - $xk) / ($xj - $xk)}]
             }
         }
         lappend result $j $weight
     }
     return $result
-}
-
-proc ::lavik::tables::log {value} {
-    return [expr {log($value)}]
-}
-
-proc ::lavik::tables::double {value} {
-    return [expr {double($value)}]
 }
 
 # idw and gdsid are mixed as logarithms
