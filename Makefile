@@ -1,23 +1,29 @@
 CELL ?= dac6
 LAVIK := bin/lavik
 TABLES := build/tables/pelgrom.txt
+SIZING := designs/$(CELL)/sizing.tcl
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup schematics netlists layout tables plots signoff test clean
+.PHONY: all setup sizing schematics netlists layout tables plots signoff test clean
 
 all: netlists layout tables plots
 
 setup:
 	bash scripts/setup.sh
 
-schematics: setup
+sizing: $(SIZING)
+
+$(SIZING): specs/$(CELL).spec lib/lavik/spec.tcl lib/lavik/size.tcl $(TABLES)
+	$(LAVIK) size specs/$(CELL).spec
+
+schematics: setup $(SIZING)
 	$(LAVIK) generate $(CELL)
 
 netlists: schematics
 	$(LAVIK) netlist $(CELL)
 
-layout: setup
+layout: setup $(SIZING)
 	$(LAVIK) layout $(CELL)
 
 tables: $(TABLES)

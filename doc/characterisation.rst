@@ -22,7 +22,7 @@ A run holds one device of each length on shared gate, drain and bulk sources, wi
    * - VDS (V)
      - 0.05 to 0.6 in 25 mV steps, then 0.7 to 1.2 in 0.1 V steps and 1.32
    * - VSB (V)
-     - 0, 0.3, 0.5
+     - 0, 0.3, 0.5, 0.8, 1.1
 
 The drain is sampled every 25 mV up to 0.6 V because gds/ID changes by a factor of two within 50 mV at the knee of saturation, where the sources and cascodes of dac6 sit. For the PMOS every voltage and current is a magnitude.
 
@@ -66,7 +66,7 @@ The tables of all five corners, three temperatures and two devices take about 67
 Lookup
 ------
 
-``lavik::tables::lookup DEVICE CORNER TEMP -l L -vds V -vsb V`` with one of ``-vgs V``, ``-gmid G`` or ``-idw J`` returns every column at that point, and ``bin/lavik lookup`` prints them. Along the gate the lookup is linear between the 10 mV points. Across curves it uses four-point Lagrange weights in log L and in VDS, and the quadratic through the three source-bulk points. ID/W and gds/ID are mixed as logarithms. A lookup by gm/ID finds the gate voltage on each curve on the branch above the peak of gm/ID, then mixes the curves. A query outside the grid, a gm/ID above a curve's peak or below its value at 1.32 V, and a current density that a curve does not reach are errors. Nothing is extrapolated.
+``lavik::tables::lookup DEVICE CORNER TEMP -l L -vds V -vsb V`` with one of ``-vgs V``, ``-gmid G`` or ``-idw J`` returns every column at that point, and ``bin/lavik lookup`` prints them. Along the gate the lookup is linear between the 10 mV points. Across curves it uses four-point Lagrange weights in log L, in VDS and in VSB. ID/W and gds/ID are mixed as logarithms. A lookup by gm/ID finds the gate voltage on each curve on the branch above the peak of gm/ID, then mixes the curves. A query outside the grid, a gm/ID above a curve's peak or below its value at 1.32 V, and a current density that a curve does not reach are errors. Nothing is extrapolated.
 
 The lookup was compared with direct ngspice operating points at 40 fixed pseudo-random points of each device at tt, 27 C (tests tables_lookup_spread_sg13_lv_nmos and tables_lookup_spread_sg13_lv_pmos, make test). Every column of every point was within 2 %. The worst errors are below. The largest, 1.99 % in cgdw, is at L = 5.9 um in weak inversion with VDS at 0.19 V.
 

@@ -15,9 +15,13 @@ CI runs every step of this release in under five minutes on the 8-core machine. 
      - 5.0
      - 0.08
    * - tables
-     - bin/lavik characterise (8 jobs)
-     - 158.0
-     - 15.65
+     - bin/lavik characterise (8 jobs), with the source-bulk axis at five points
+     - 215.7
+     - 20.2
+   * - sizing
+     - bin/lavik size specs/dac6.spec, tables built
+     - 42.6
+     - 0.71
    * - plots
      - bin/lavik plot
      - 5.9

@@ -71,12 +71,12 @@ VCAS comes from a second branch. The mirror device MM copies the reference curre
 Sizes
 -----
 
-Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. The record of this release holds first-cut sizes, which lavik size will replace. Its source (2.5/10 um) runs in moderate inversion. The cascode (10/2 um) runs in weak inversion to keep its vdsat low, and the 4 um switch keeps VX as high as a switch that small allows.
+Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. lavik size writes it from specs/dac6.spec (doc/sizing.rst). The source is two devices of 2.03/5.06 um in series, in strong inversion (gm/ID 5.5 at tt) so that its gate stays high enough for the reference cascode at ff_hot. The cascode (33.88/1 um) runs in weak inversion to keep its vdsat low, and the 2 um switch is the narrowest with which both cascodes keep their margins. In the bias cell each reference unit is such a pair of series devices, so the reference is four devices deep in each of its two branches.
 
 Headroom
 --------
 
-The output is lowest at full scale and at the lowest supply (0.80 V). The source must stay saturated under NS, and the cascode must keep 50 mV above its vdsat between NS and VX, with the switch counted at its real source voltage. The reference cascode must keep the same 50 mV between NREF and IREF, whose voltage is the source gate voltage. The two cascode rules pull the source's gm/ID in opposite directions, and with the first-cut sizes neither corner has room left (finding 7 of the design review).
+The output is lowest at full scale and at the lowest supply (0.80 V). The source must stay saturated under NS, and the cascode must keep 50 mV above its vdsat between NS and VX, with the switch counted at its real source voltage. The reference cascode must keep the same 50 mV between NREF and IREF, whose voltage is the source gate voltage. The two cascode rules pull the source's gm/ID in opposite directions, and lavik size chooses the lowest gm/ID, the narrowest switch and the VCAS diode with which all three margins hold at every corner in its tables (finding 7 of the design review).
 
 Benches
 -------

@@ -45,8 +45,8 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
    * - 7
      - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 5 mV of the 50 mV over vdsat at ff_hot, and the source sits 8.5 mV (ss_hot) and 11.7 mV (ss_cold) under its vdsat, in the headroom tests of make test. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
      - moderate
-     - None in this slice. The VCAS diode was set to share the shortfall between the two corners. The ref_match row holds the reference drain within 20 mV of the element drain at every corner after extraction, and unit_current holds the current within 3 %. lavik size must treat both stacks when it replaces the first-cut record.
-     - Headroom tests (headroom_reference_ff_hot, headroom_source_ss_hot and headroom_source_ss_cold are listed misses in tests/misses), rows ref_match and unit_current.
+     - lavik size applies the rule to both stacks at every corner. It chooses the lowest source gm/ID, the narrowest switch and a VCAS diode whose length and width put NS inside the windows of all corners, and refuses a specification where no such design exists. The source runs in strong inversion (gm/ID 5.5 at tt), so that its gate sits high enough for the reference cascode at ff_hot.
+     - Headroom tests of make test on the sized schematic, the sizing report's margins at every corner (doc/sizing.rst), rows ref_match and unit_current.
    * - 8
      - The VCAS loop can stay off at power-up. If the copy of the reference that feeds the VCAS branch is cascoded from VCAS, a state with no current at all exists, and every bench that forces 4 uA into IREF from a DC start rules it out.
      - serious
@@ -81,4 +81,9 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The plan's formula for one device's current error, sqrt(((gm/ID)^2 AVT^2 + AB^2) / (2 W L) + 2 (dW/W)^2 + 2 (dL/L)^2) / sqrt(2) with pair coefficients, halves the variance of the area terms. For the first-cut source at ff_cold with the fitted coefficients it gives 0.61 %, where one device of the 200-sample mirror Monte Carlo has 1.118 % / sqrt(2) = 0.79 %.
      - moderate
      - The characterisation states its convention once, as the pair variance (gm/ID)^2 AVT^2 / (W L) + AB^2 / (W L) + (AW/W)^2 + (AL/L)^2, and a single device as the pair sigma over sqrt(2). The sizing step must use it.
-     - Test pelgrom_predicts_ff_cold (1.104 % predicted for the pair against 1.118 % over 200 samples). The sizing step (open).
+     - Test pelgrom_predicts_ff_cold (1.104 % predicted for the pair against 1.118 % over 200 samples). lavik size uses the pair convention (doc/sizing.rst, step 4), and test size_predicts_sigma holds its sigma/I against a 200-sample Monte Carlo of the sized element and reference at ff_cold.
+   * - 15
+     - A source longer than the 10 um model range cannot be looked up, and a 1.0 % sigma/I at the headroom's gm/ID needs about 10.1 um. The density of a stack of two 5.06 um devices, scaled from the 5 um tables, jumps where the length passes 10 um, so the area of the sized source steps as well.
+     - moderate
+     - The source becomes two equal devices in series, and the sizing record carries a series count, which the schematic writer and the layout generator expand into devices NAME_1 to NAME_n. The area search steps past the jump until the target sigma/I holds.
+     - Test record_series_expands, the headroom tests on the series stack, and sign-off of the regenerated cells.

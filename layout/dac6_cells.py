@@ -280,7 +280,16 @@ def plan_rows(cell_name, devices):
     by_name = {device['name']: device for device in devices}
     rows, placed = [], set()
     for names, mirrored in PLANS.get(cell_name, []):
-        members = [by_name[name] for name in names if name in by_name]
+        members = []
+        for name in names:
+            if name in by_name:
+                members.append(by_name[name])
+                continue
+            # a series device stands as NAME_1 to NAME_n
+            index = 1
+            while f'{name}_{index}' in by_name:
+                members.append(by_name[f'{name}_{index}'])
+                index += 1
         if members:
             rows.append((members, mirrored))
             placed.update(device['name'] for device in members)

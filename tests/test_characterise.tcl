@@ -89,7 +89,7 @@ proc spread_points {device count} {
     for {set index 0} {$index < $count} {incr index} {
         lappend points [list $device tt 27 \
             [format %.4g [expr {exp(log(0.13) + rand() * log(10 / 0.13))}]] \
-            [format %.4g [expr {0.05 + rand() * 1.27}]] [format %.4g [expr {rand() * 0.5}]] \
+            [format %.4g [expr {0.05 + rand() * 1.27}]] [format %.4g [expr {rand() * 1.1}]] \
             [format %.4g [expr {0.25 + rand() * 1.0}]]]
     }
     return $points
@@ -173,7 +173,7 @@ test tables_slopes_by_hand {
 # limits of the lookup
 
 test tables_lookup_at_edges {
-    foreach {option value} {-l 0.13 -l 10 -vds 0.05 -vds 1.32 -vsb 0 -vsb 0.5} {
+    foreach {option value} {-l 0.13 -l 10 -vds 0.05 -vds 1.32 -vsb 0 -vsb 1.1} {
         set query [dict create -l 1 -vds 0.6 -vsb 0 -vgs 0.6]
         dict set query $option $value
         lavik::tables::lookup sg13_lv_nmos tt 27 {*}$query
@@ -188,7 +188,7 @@ foreach {name option value pattern} {
     drain_low -vds 0.0499 {*vds 0.0499 is outside the tables*}
     drain_high -vds 1.3201 {*vds 1.3201 is outside the tables*}
     bulk_negative -vsb -0.001 {*vsb -0.001 is outside the tables*}
-    bulk_high -vsb 0.5001 {*vsb 0.5001 is outside the tables*}
+    bulk_high -vsb 1.1001 {*vsb 1.1001 is outside the tables*}
     gate_negative -vgs -0.001 {*vgs -0.001 is outside the tables*}
     gate_high -vgs 1.3201 {*vgs 1.3201 is outside the tables*}
     ratio_high -gmid 45 {*gm/ID 45 is outside the tables*}

@@ -5,11 +5,21 @@ set headroom_corners {
     ff_hot  {ff 1.32 85}
 }
 
-set headroom_control {
-op
-print v(xunit.vx) v(xunit.ns) v(iref) v(xbias.nref)
-print @n.xunit.xms.nsg13_lv_nmos[vdss] @n.xunit.xmc.nsg13_lv_nmos[vdss] @n.xbias.xmrc.nsg13_lv_nmos[vdss]
+# a source of n series devices is saturated when its top device is, above the net MS_n-1
+proc source_top {} {
+    set series [dict get [lavik::record::load [lavik::record::path dac6]] device source series]
+    if {$series == 1} {
+        return [list xms 0]
+    }
+    return [list xms_$series v(xunit.ms_[expr {$series - 1}])]
 }
+
+lassign [source_top] headroom_source headroom_below
+set headroom_control [string map [list @source $headroom_source @below $headroom_below] {
+op
+print v(xunit.vx) v(xunit.ns) v(iref) v(xbias.nref) @below
+print @n.xunit.@source.nsg13_lv_nmos[vdss] @n.xunit.xmc.nsg13_lv_nmos[vdss] @n.xbias.xmrc.nsg13_lv_nmos[vdss]
+}]
 
 proc at_corner {deck process vdd temp} {
     if {![regsub {(?i)(\.lib\s+\S*cornerMOSlv\.lib\s+)mos_tt} $deck "\\1mos_$process" deck]} {
@@ -24,18 +34,19 @@ proc at_corner {deck process vdd temp} {
 proc headroom {corner} {
     lassign [dict get $::headroom_corners $corner] process vdd temp
     set deck [at_corner [with_control [bench_deck unit_tb] $::headroom_control] $process $vdd $temp]
-    return [headroom_margins [values [ngspice [run_folder headroom_$corner] $deck]]]
+    return [headroom_margins [values [ngspice [run_folder headroom_$corner] $deck]] $::headroom_source $::headroom_below]
 }
 
 # margins in mV: source VDS over vdsat, cascode and reference cascode VDS over vdsat plus 50 mV
-proc headroom_margins {values} {
-    foreach {name vector} {vx v(xunit.vx) ns v(xunit.ns) iref v(iref) nref v(xbias.nref)
-                           source @n.xunit.xms.nsg13_lv_nmos[vdss] cascode @n.xunit.xmc.nsg13_lv_nmos[vdss]
-                           reference @n.xbias.xmrc.nsg13_lv_nmos[vdss]} {
+proc headroom_margins {values {top xms} {below 0}} {
+    foreach {name vector} [list vx v(xunit.vx) ns v(xunit.ns) iref v(iref) nref v(xbias.nref) \
+                           source @n.xunit.$top.nsg13_lv_nmos\[vdss\] cascode @n.xunit.xmc.nsg13_lv_nmos\[vdss\] \
+                           reference @n.xbias.xmrc.nsg13_lv_nmos\[vdss\]] {
         set $name [value $values $vector]
     }
+    set floor [expr {$below eq "0" ? 0.0 : [value $values $below]}]
     return [dict create \
-        source [expr {1000 * ($ns - $source)}] \
+        source [expr {1000 * ($ns - $floor - $source)}] \
         cascode [expr {1000 * ($vx - $ns - $cascode - 0.05)}] \
         reference [expr {1000 * ($iref - $nref - $reference - 0.05)}]]
 }

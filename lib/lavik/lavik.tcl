@@ -1,6 +1,8 @@
 namespace eval ::lavik {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable usage {usage: lavik COMMAND ARGS
+  size SPEC [--record FILE] [--report FILE]
+                                   size the DAC of a specification file into its sizing record
   record CELL|FILE [--json FILE]   read and check a sizing record
   generate CELL                    write schematics, symbols and testbenches through xschem
   netlist CELL                     netlist the schematics and testbenches into build/netlist
@@ -45,6 +47,20 @@ proc ::lavik::main {arguments} {
             } else {
                 puts "[dict get $record cell]: [dict size [dict get $record device]] devices"
             }
+        }
+        size {
+            set arguments [lassign $arguments path]
+            if {$path eq "" || [llength $arguments] % 2} {
+                error $usage
+            }
+            set options [dict create --record {} --report {}]
+            foreach {option value} $arguments {
+                if {![dict exists $options $option]} {
+                    error $usage
+                }
+                dict set options $option $value
+            }
+            size::run $path [dict get $options --record] [dict get $options --report]
         }
         generate {
             if {[llength $arguments] != 1} {

@@ -72,12 +72,12 @@ proc ::lavik::record::load {path} {
         if {$model ni $models} {
             fail $path "device $device has model '$model', not one of $models"
         }
-        if {[llength $arguments] != 6} {
-            fail $path "device $device needs w, l and ng, not '$arguments'"
+        if {[llength $arguments] ni {6 8}} {
+            fail $path "device $device needs w, l and ng, and may add series, not '$arguments'"
         }
-        set sizes [dict create model $model]
+        set sizes [dict create model $model series 1]
         foreach {key value} $arguments {
-            if {$key ni {w l ng}} {
+            if {$key ni {w l ng series}} {
                 fail $path "device $device has unknown key '$key'"
             }
             dict set sizes $key [positive $path "$key of $device" $value]
@@ -87,8 +87,10 @@ proc ::lavik::record::load {path} {
                 fail $path "device $device lacks $key"
             }
         }
-        if {![string is integer -strict [dict get $sizes ng]]} {
-            fail $path "ng of $device is '[dict get $sizes ng]', not a whole number"
+        foreach key {ng series} {
+            if {![string is integer -strict [dict get $sizes $key]]} {
+                fail $path "$key of $device is '[dict get $sizes $key]', not a whole number"
+            }
         }
         dict set record device $device $sizes
     }
@@ -128,7 +130,7 @@ proc ::lavik::record::json {record} {
     dict for {name sizes} [dict get $record device] {
         lappend devices $name [json::write object \
             model [json::write string [dict get $sizes model]] \
-            w [dict get $sizes w] l [dict get $sizes l] ng [dict get $sizes ng]]
+            w [dict get $sizes w] l [dict get $sizes l] ng [dict get $sizes ng] series [dict get $sizes series]]
     }
     return [json::write object \
         cell [json::write string [dict get $record cell]] \

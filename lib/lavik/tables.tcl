@@ -12,7 +12,7 @@ namespace eval ::lavik::tables {
         0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4
         0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.32
     }
-    variable bulks {0 0.3 0.5}
+    variable bulks {0 0.3 0.5 0.8 1.1}
 
     variable columns {
         vsb[V] vds[V] vgs[V] idw[uA/um] gmid[1/V] gmbid[1/V] gdsid[1/V]
@@ -236,11 +236,10 @@ proc ::lavik::tables::load {device corner temp length} {
     }
 
     set count [llength $columns]
-    set number {(?:[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)}
-    set row_pattern "^\\s*${number}(?:\\s+${number}){[expr {$count - 1}]}\\s*\$"
     set rows [dict create]
     foreach {line_number line} [records $path table $columns] {
-        if {![regexp $row_pattern $line]} {
+        # the sum fails on any field that is not a number
+        if {[catch {llength $line} length] || $length != $count || [catch {::tcl::mathop::+ {*}$line}]} {
             error "table $path line $line_number: not $count numbers: '[string range $line 0 80]'"
         }
         set values [lassign $line bulk drain]

@@ -45,14 +45,25 @@ proc ::lavik::topology::ports {cell} {
     return [dict get $cells $cell ports]
 }
 
-# name kind model w l ng d g s b, one list a device
+# name kind model w l ng d g s b, one list a device; a series device becomes NAME_1 to NAME_n
+# from its source up, joined by the nets NAME_1 to NAME_n-1
 proc ::lavik::topology::devices {record cell} {
     variable cells
     set found {}
     foreach {name kind terminals} [dict get $cells $cell devices] {
         set sizes [dict get $record device $kind]
-        lappend found [list $name $kind [dict get $sizes model] \
-            [dict get $sizes w] [dict get $sizes l] [dict get $sizes ng] {*}$terminals]
+        set series [expr {[dict exists $sizes series] ? [dict get $sizes series] : 1}]
+        set size [list [dict get $sizes model] [dict get $sizes w] [dict get $sizes l] [dict get $sizes ng]]
+        if {$series == 1} {
+            lappend found [list $name $kind {*}$size {*}$terminals]
+            continue
+        }
+        lassign $terminals drain gate source body
+        for {set index 1} {$index <= $series} {incr index} {
+            set top [expr {$index == $series ? $drain : "${name}_$index"}]
+            set bottom [expr {$index == 1 ? $source : "${name}_[expr {$index - 1}]"}]
+            lappend found [list ${name}_$index $kind {*}$size $top $gate $bottom $body]
+        }
     }
     return $found
 }

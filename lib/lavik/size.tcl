@@ -1,0 +1,936 @@
+namespace eval ::lavik::size {
+    variable nmos sg13_lv_nmos
+    variable pmos sg13_lv_pmos
+
+    # design rules
+    variable headroom 0.05
+    variable sigma_margin 1.43
+    variable reference_units 4
+    variable zu_inl 0.05
+    variable settle_share 0.7
+    variable longest 10
+    variable widest 10
+    variable grid 0.01
+
+    # candidates, smallest first
+    variable switch_length 0.13
+    variable switch_widths {2 3 4 5 6 7 8 10 12}
+    variable cascode_gmid 28
+    variable cascode_lengths {1 1.5 2 3 4}
+    variable diode_lengths {0.35 0.5 0.75 1 1.5 2 3 5 10}
+    variable driver_length 0.13
+    variable driver_fingers 8
+    variable driver_finger_widths {0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1}
+    variable source_gmids {3.5 4 4.5 5 5.5 6 6.5 7 8 9 10 12 14}
+
+    # bias devices that the bias-line step will size; kept at their first-cut sizes
+    variable fixed {
+        mirror_p   {sg13_lv_pmos 2 2 1}
+        vlow_diode {sg13_lv_nmos 1 1 1}
+    }
+
+    variable cache
+    array set cache {}
+}
+
+proc ::lavik::size::fail {message} {
+    return -code error -errorcode {LAVIK SIZE} "lavik size: $message"
+}
+
+# tables
+
+proc ::lavik::size::temperature {corner} {
+    return [dict get $corner temp]
+}
+
+proc ::lavik::size::look {device corner args} {
+    variable cache
+    set key [list $device [dict get $corner process] [dict get $corner temp] {*}$args]
+    if {![info exists cache($key)]} {
+        set cache($key) [::lavik::tables::lookup $device [dict get $corner process] [dict get $corner temp] {*}$args]
+    }
+    return $cache($key)
+}
+
+proc ::lavik::size::clamp {value low high} {
+    return [expr {min(max($value, $low), $high)}]
+}
+
+# a stack of n devices of L/n is taken as one device of length L, whose density at a given
+# inversion level is that of L/n divided by n
+proc ::lavik::size::at_current {device corner shape current vds vsb} {
+    lassign [composition $shape] parallel series
+    set length [expr {[dict get $shape l] / $series}]
+    set density [expr {double($current) * $series / [dict get $shape w]}]
+    set vds [clamp $vds 0.05 1.32]
+    return [look $device $corner -l $length -vds $vds -vsb $vsb -idw $density]
+}
+
+proc ::lavik::size::composition {shape} {
+    variable longest
+    variable widest
+    if {[dict exists $shape series]} {
+        set series [dict get $shape series]
+    } else {
+        set series [expr {max(1, int(ceil([dict get $shape l] / $longest - 1e-9)))}]
+    }
+    set parallel [expr {max([dict get $shape ng], int(ceil([dict get $shape w] / $widest - 1e-9)))}]
+    return [list $parallel $series]
+}
+
+proc ::lavik::size::shape {w l {ng 1}} {
+    return [dict create w $w l $l ng $ng]
+}
+
+proc ::lavik::size::round_to {value step} {
+    return [expr {$step * round($value / $step)}]
+}
+
+# worst of a dict of values; ties go to the first
+proc ::lavik::size::worst {values {sense max}} {
+    set found {}
+    dict for {name value} $values {
+        if {$found eq "" || ($sense eq "max" ? $value > [lindex $found 1] : $value < [lindex $found 1])} {
+            set found [list $name $value]
+        }
+    }
+    if {$found eq ""} {
+        fail "no value to choose a worst from"
+    }
+    return $found
+}
+
+# step 1 and 2: unit current and output window
+
+proc ::lavik::size::unit_current {spec} {
+    return [expr {double([dict get $spec full_scale_current]) / (2 ** [dict get $spec resolution] - 1)}]
+}
+
+proc ::lavik::size::output_low {spec corner} {
+    set high [expr {[dict get $spec full_scale_current] * (1 + [dict get $spec full_scale_tolerance] / 100.0)}]
+    return [expr {[dict get $corner vdd] - $high * 1e-6 * [dict get $spec load_resistance]}]
+}
+
+# the on switch has its gate at VDD and its source at VX, which is also its source-bulk voltage
+proc ::lavik::size::switch_point {spec corner switch} {
+    variable nmos
+    set current [unit_current $spec]
+    set vdd [dict get $corner vdd]
+    set vout [output_low $spec $corner]
+    set vx [expr {$vdd - 0.6}]
+    for {set step 0} {$step < 40} {incr step} {
+        set point [at_current $nmos $corner $switch $current [expr {$vout - $vx}] [clamp $vx 0 1.1]]
+        set next [expr {$vdd - [dict get $point vgs]}]
+        if {abs($next - $vx) < 1e-5} {
+            break
+        }
+        set vx [expr {0.5 * ($vx + $next)}]
+    }
+    if {abs($next - $vx) >= 1e-5} {
+        fail "the switch's source voltage does not converge at [dict get $corner name]"
+    }
+    dict set point vx $next
+    dict set point vout $vout
+    return $point
+}
+
+# step 3: the bias stack at one corner for a given VCAS diode
+
+proc ::lavik::size::cascode_at {spec corner cascode ns top} {
+    variable nmos
+    return [at_current $nmos $corner $cascode [unit_current $spec] [expr {$top - $ns}] $ns]
+}
+
+proc ::lavik::size::source_at {spec corner source ns} {
+    variable nmos
+    return [at_current $nmos $corner $source [unit_current $spec] $ns 0]
+}
+
+proc ::lavik::size::diode_at {spec corner diode} {
+    variable nmos
+    set vgs 0.5
+    for {set step 0} {$step < 40} {incr step} {
+        set point [at_current $nmos $corner $diode [unit_current $spec] $vgs 0]
+        if {abs([dict get $point vgs] - $vgs) < 1e-5} {
+            return $point
+        }
+        set vgs [dict get $point vgs]
+    }
+    fail "the VCAS diode does not converge at [dict get $corner name]"
+}
+
+# NS from VCAS through the element cascode, NREF through the reference cascode
+proc ::lavik::size::stack {spec corner design} {
+    set switch [switch_point $spec $corner [dict get $design switch]]
+    set vx [dict get $switch vx]
+    set diode [diode_at $spec $corner [dict get $design vcas_diode]]
+    set vcas [dict get $diode vgs]
+
+    set ns 0.3
+    for {set step 0} {$step < 40} {incr step} {
+        set source [source_at $spec $corner [dict get $design source] $ns]
+        set cascode [cascode_at $spec $corner [dict get $design cascode] $ns $vx]
+        set next [expr {max(0.0, $vcas - [dict get $cascode vgs])}]
+        if {abs($next - $ns) < 1e-5} {
+            break
+        }
+        set ns $next
+    }
+    set vbn [dict get $source vgs]
+    set nref $ns
+    for {set step 0} {$step < 40} {incr step} {
+        set reference [cascode_at $spec $corner [dict get $design cascode] $nref $vbn]
+        set next [expr {max(0.0, $vcas - [dict get $reference vgs])}]
+        if {abs($next - $nref) < 1e-5} {
+            break
+        }
+        set nref $next
+    }
+    return [dict create switch $switch diode $diode source $source cascode $cascode reference $reference \
+        vx $vx vcas $vcas ns $ns nref $nref vbn $vbn vout [dict get $switch vout]]
+}
+
+# margins in V: source VDS over vdsat, each cascode VDS over vdsat plus the headroom rule
+proc ::lavik::size::margins {stack} {
+    variable headroom
+    dict with stack {}
+    return [dict create \
+        source [expr {$ns - [dict get $source vdsat]}] \
+        cascode [expr {$vx - $ns - [dict get $cascode vdsat] - $headroom}] \
+        reference [expr {$vbn - $nref - [dict get $reference vdsat] - $headroom}]]
+}
+
+# NS window at one corner: the source's vdsat below, the tighter cascode rule above
+proc ::lavik::size::ns_window {spec corner design} {
+    variable headroom
+    set vx [dict get [switch_point $spec $corner [dict get $design switch]] vx]
+    set ns 0.3
+    for {set step 0} {$step < 3} {incr step} {
+        set source [source_at $spec $corner [dict get $design source] $ns]
+        set vbn [dict get $source vgs]
+        set low [dict get $source vdsat]
+        set cascode [cascode_at $spec $corner [dict get $design cascode] $ns $vx]
+        set reference [cascode_at $spec $corner [dict get $design cascode] $ns $vbn]
+        set high [expr {min($vx - [dict get $cascode vdsat], $vbn - [dict get $reference vdsat]) - $headroom}]
+        set ns [clamp [expr {0.5 * ($low + $high)}] 0.05 1.1]
+    }
+    return [list $low $high $vx]
+}
+
+# widths of a VCAS diode of one length that put NS inside the window, narrowest first
+proc ::lavik::size::diode_widths {spec corner design window length} {
+    variable nmos
+    lassign $window low high vx
+    set widths {}
+    foreach level [list $high $low] {
+        set level [clamp $level 0.05 1.1]
+        set gate [dict get [cascode_at $spec $corner [dict get $design cascode] $level $vx] vgs]
+        set vcas [expr {$level + $gate}]
+        set diode [look $nmos $corner -l $length -vds [clamp $vcas 0.05 1.32] -vsb 0 -vgs $vcas]
+        lappend widths [expr {[unit_current $spec] / [dict get $diode idw]}]
+    }
+    return $widths
+}
+
+# the VCAS diode that centres NS in the windows of every corner, at the length with the most room;
+# where the windows miss, the margins of this diode name the corner that is short
+proc ::lavik::size::vcas_diode {spec design} {
+    variable diode_lengths
+    variable grid
+    set windows {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set windows $name [ns_window $spec [corner_named $spec $name] $design]
+    }
+    set best {}
+    foreach length $diode_lengths {
+        set narrowest 0.15
+        set widest Inf
+        dict for {name window} $windows {
+            lassign [diode_widths $spec [corner_named $spec $name] $design $window $length] narrow wide
+            set narrowest [expr {max($narrowest, $narrow)}]
+            set widest [expr {min($widest, $wide)}]
+        }
+        if {$best eq "" || $widest / $narrowest > [lindex $best 0]} {
+            set best [list [expr {$widest / $narrowest}] [expr {sqrt($narrowest * $widest)}] $length]
+        }
+    }
+    lassign $best room width length
+    set fingers [expr {max(1, int(ceil($width / 10.0)))}]
+    return [shape [expr {$fingers * [round_to [expr {$width / $fingers}] $grid]}] $length $fingers]
+}
+
+# headroom of a design at every corner; the worst margin names its corner and device
+proc ::lavik::size::headroom {spec design} {
+    set stacks {}
+    set found {}
+    dict for {name corner} [dict get $spec corners] {
+        set stack [stack $spec $corner $design]
+        dict set stacks $name $stack
+        dict for {part margin} [margins $stack] {
+            dict set found [list $name $part] $margin
+        }
+    }
+    lassign [worst $found min] where margin
+    return [list $stacks [list $margin {*}$where]]
+}
+
+# step 4 and 5: source area for the row's sigma, W and L from the density at tt
+
+proc ::lavik::size::sigma_device {coefficients shape gmid} {
+    lassign [composition $shape] parallel series
+    set w [dict get $shape w]
+    set l [dict get $shape l]
+    # coefficients in mV um, % um, nm and nm
+    dict with coefficients {}
+    set pair [expr {(($gmid * $avt * 1e-3) ** 2 + ($ab * 1e-2) ** 2) / ($w * $l)
+        + ($aw * 1e-3 / $w) ** 2 * $parallel / $series + ($al * 1e-3 / $l) ** 2 * $series / $parallel}]
+    return [expr {sqrt($pair / 2)}]
+}
+
+proc ::lavik::size::sigma_row {coefficients shape gmid} {
+    variable reference_units
+    set device [sigma_device $coefficients $shape $gmid]
+    return [expr {$device * sqrt(1 + 1.0 / $reference_units)}]
+}
+
+proc ::lavik::size::corner_named {spec name} {
+    set corner [dict get $spec corners $name]
+    dict set corner name $name
+    return $corner
+}
+
+# W and L at a given gm/ID at tt with W L equal to area
+proc ::lavik::size::source_shape {spec gmid area} {
+    variable nmos
+    variable grid
+    variable longest
+    variable widest
+    set typical [typical $spec]
+    set current [unit_current $spec]
+    set low [expr {log(0.5)}]
+    set high [expr {log(400.0)}]
+    for {set step 0} {$step < 40} {incr step} {
+        set length [expr {exp(0.5 * ($low + $high))}]
+        set series [expr {max(1, int(ceil($length / $longest - 1e-9)))}]
+        set point [look $nmos $typical -l [expr {$length / $series}] -vds 0.3 -vsb 0 -gmid $gmid]
+        set width [expr {$current * $series / [dict get $point idw]}]
+        if {$width * $length > $area} {
+            set high [expr {log($length)}]
+        } else {
+            set low [expr {log($length)}]
+        }
+    }
+    set length [expr {exp($high)}]
+    set series [expr {max(1, int(ceil($length / $longest - 1e-9)))}]
+    set point [look $nmos $typical -l [expr {$length / $series}] -vds 0.3 -vsb 0 -gmid $gmid]
+    set width [expr {$current * $series / [dict get $point idw]}]
+    set length [expr {$series * [round_to [expr {$length / $series}] $grid]}]
+    set fingers [expr {max(1, int(ceil($width / $widest - 1e-9)))}]
+    set width [expr {$fingers * [round_to [expr {$width / $fingers + 0.5 * $grid}] $grid]}]
+    return [dict create w $width l [round_to $length $grid] ng $fingers series $series]
+}
+
+proc ::lavik::size::typical {spec} {
+    dict for {name corner} [dict get $spec corners] {
+        if {[dict get $corner process] eq "tt"} {
+            return [corner_named $spec $name]
+        }
+    }
+    fail "the specification has no corner of process tt"
+}
+
+# gm/ID of the source at each mismatch corner, the highest first
+proc ::lavik::size::matching_corner {spec shape} {
+    variable nmos
+    set ratios {}
+    foreach name [dict get $spec mismatch_corners] {
+        set corner [corner_named $spec $name]
+        set point [at_current $nmos $corner $shape [unit_current $spec] 0.3 0]
+        dict set ratios $name [dict get $point gmid]
+    }
+    return [worst $ratios max]
+}
+
+proc ::lavik::size::source {spec coefficients gmid} {
+    variable sigma_margin
+    set target [expr {[dict get $spec sigma_unit] / 100.0 / $sigma_margin}]
+    set area 25.0
+    for {set step 0} {$step < 30} {incr step} {
+        set shape [source_shape $spec $gmid $area]
+        lassign [matching_corner $spec $shape] corner ratio
+        set sigma [sigma_row $coefficients $shape $ratio]
+        set next [expr {$area * ($sigma / $target) ** 2}]
+        if {abs($next / $area - 1) < 1e-3} {
+            break
+        }
+        set area $next
+    }
+
+    # the density steps where the source splits into two, so the area may have to pass the target
+    for {set step 0} {$step < 60 && $sigma > $target} {incr step} {
+        set area [expr {$area * 1.01}]
+        set shape [source_shape $spec $gmid $area]
+        lassign [matching_corner $spec $shape] corner ratio
+        set sigma [sigma_row $coefficients $shape $ratio]
+    }
+    return [dict create shape $shape corner $corner gmid $ratio sigma $sigma target $target area $area]
+}
+
+# step 6: cascode at its gm/ID, output resistance of the stack
+
+proc ::lavik::size::cascode_shape {spec length} {
+    variable nmos
+    variable cascode_gmid
+    variable grid
+    set point [look $nmos [typical $spec] -l $length -vds 0.2 -vsb 0.3 -gmid $cascode_gmid]
+    set width [expr {[unit_current $spec] / [dict get $point idw]}]
+    set fingers [expr {max(1, int(ceil($width / 10.0 - 1e-9)))}]
+    return [shape [expr {$fingers * [round_to [expr {$width / $fingers}] $grid]}] $length $fingers]
+}
+
+proc ::lavik::size::zu_required {spec} {
+    variable zu_inl
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    return [expr {$elements ** 2 * [dict get $spec load_resistance] / (4 * $zu_inl)}]
+}
+
+# r = r_below + (1 + (gm + gmb) r_below) / gds, device by device from the source up
+proc ::lavik::size::zu {spec stack} {
+    set current [expr {[unit_current $spec] * 1e-6}]
+    set resistance 0.0
+    foreach part {source cascode switch} {
+        set point [dict get $stack $part]
+        set gm [expr {([dict get $point gmid] + [dict get $point gmbid]) * $current}]
+        set gds [expr {[dict get $point gdsid] * $current}]
+        set resistance [expr {$resistance + (1 + $gm * $resistance) / $gds}]
+    }
+    return $resistance
+}
+
+# step 3 to 6 for one switch and cascode: the lowest source gm/ID that keeps every margin
+
+proc ::lavik::size::design_at {spec coefficients switch cascode gmid} {
+    set source [source $spec $coefficients $gmid]
+    set design [dict create switch $switch cascode $cascode source [dict get $source shape]]
+    dict set design vcas_diode [vcas_diode $spec $design]
+    lassign [headroom $spec $design] stacks worst
+    return [dict create design $design matching $source stacks $stacks worst $worst gmid $gmid]
+}
+
+proc ::lavik::size::lowest_gmid {spec coefficients switch cascode} {
+    variable source_gmids
+    set scanned {}
+    set first {}
+    foreach gmid $source_gmids {
+        set trial [design_at $spec $coefficients $switch $cascode $gmid]
+        lappend scanned $gmid $trial
+        if {[lindex [dict get $trial worst] 0] >= 0} {
+            set first $gmid
+            break
+        }
+    }
+
+    # the margins hold in a narrow band of gm/ID, so search around the best point of the scan
+    if {$first eq ""} {
+        set index 0
+        set best 0
+        foreach {gmid trial} $scanned {
+            if {[lindex [dict get $trial worst] 0] > [lindex [dict get [lindex $scanned [expr {2 * $best + 1}]] worst] 0]} {
+                set best $index
+            }
+            incr index
+        }
+        set count [expr {[llength $scanned] / 2}]
+        set low [lindex $scanned [expr {2 * max($best - 1, 0)}]]
+        set high [lindex $scanned [expr {2 * min($best + 1, $count - 1)}]]
+        set top [lindex $scanned [expr {2 * $best + 1}]]
+        set ratio [expr {(sqrt(5) - 1) / 2}]
+        for {set step 0} {$step < 10 && [lindex [dict get $top worst] 0] < 0} {incr step} {
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set at_left [design_at $spec $coefficients $switch $cascode $left]
+            set at_right [design_at $spec $coefficients $switch $cascode $right]
+            foreach trial [list $at_left $at_right] {
+                if {[lindex [dict get $trial worst] 0] > [lindex [dict get $top worst] 0]} {
+                    set top $trial
+                }
+            }
+            if {[lindex [dict get $at_left worst] 0] > [lindex [dict get $at_right worst] 0]} {
+                set high $right
+            } else {
+                set low $left
+            }
+        }
+        if {[lindex [dict get $top worst] 0] < 0} {
+            return [dict replace $top feasible 0]
+        }
+        set first [dict get $top gmid]
+        set below $low
+    } else {
+        set below [lindex $scanned end-3]
+        set top [lindex $scanned end]
+    }
+
+    # bisect between the last gm/ID that failed and the first that held
+    if {$below ne "" && $below < $first} {
+        set low $below
+        set high $first
+        while {$high - $low > 0.02} {
+            set middle [expr {0.5 * ($low + $high)}]
+            set trial [design_at $spec $coefficients $switch $cascode $middle]
+            if {[lindex [dict get $trial worst] 0] >= 0} {
+                set top $trial
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+    }
+    return [dict replace $top feasible 1]
+}
+
+# step 7 and 8: driver and settling with stiff bias lines
+
+proc ::lavik::size::vlow_at {spec corner design} {
+    variable nmos
+    set diode [dict get $design vlow_diode]
+    set vgs 0.45
+    for {set step 0} {$step < 40} {incr step} {
+        set point [at_current $nmos $corner $diode [unit_current $spec] $vgs 0]
+        if {abs([dict get $point vgs] - $vgs) < 1e-5} {
+            return [dict get $point vgs]
+        }
+        set vgs [dict get $point vgs]
+    }
+    fail "VLOW does not converge at [dict get $corner name]"
+}
+
+# current in uA of a device at a bias, from the tables
+proc ::lavik::size::drive {device corner shape vgs vds vsb} {
+    lassign [composition $shape] parallel series
+    set point [look $device $corner -l [dict get $shape l] -vds [clamp $vds 0.05 1.32] -vsb $vsb -vgs $vgs]
+    return [list [expr {[dict get $point idw] * [dict get $shape w]}] $point]
+}
+
+# capacitances in fF, currents in uA and times in ns
+proc ::lavik::size::settling {spec corner design {scale 1.0}} {
+    variable nmos
+    variable pmos
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    set load [dict get $spec load_resistance]
+    set vdd [dict get $corner vdd]
+    set current [unit_current $spec]
+
+    set switch [switch_point $spec $corner [dict get $design switch]]
+    set width [dict get $design switch w]
+    set gate_drain [expr {[dict get $switch cgdw] * $width}]
+    set drain [expr {[dict get $switch cddw] * $width}]
+    set gate [expr {[dict get $switch cggw] * $width}]
+    set cdac [expr {$elements * $drain}]
+    set total [expr {[dict get $spec load_capacitance] + $cdac}]
+    set tau [expr {$load * $total * 1e-6}]
+
+    set vlow [vlow_at $spec $corner $design]
+    set swing [expr {$vdd - $vlow}]
+    set kick [expr {$elements * $gate_drain * $swing / $total}]
+    set step [expr {[dict get $spec full_scale_current] * 1e-6 * $load}]
+    set band [expr {0.5 * $current * 1e-6 * $load}]
+    set tail [expr {$tau * log(($step + $kick) / $band)}]
+
+    # the off-going gate falls from VDD to mid-swing through the driver NMOS, whose source is VLOW
+    set down_shape [dict get $design driver_n]
+    set up_shape [dict get $design driver_p]
+    set fault {}
+    foreach {name factor} [list nominal 1.0 eighth $scale] {
+        set pull_n [dict replace $down_shape w [expr {[dict get $down_shape w] * $factor}]]
+        set pull_p [dict replace $up_shape w [expr {[dict get $up_shape w] * $factor}]]
+        lassign [drive $nmos $corner $pull_n $swing [expr {0.75 * $swing}] $vlow] sink sink_point
+        lassign [drive $pmos $corner $pull_p $vdd [expr {0.75 * $swing}] 0] source source_point
+        set node [expr {$gate + [dict get $sink_point cddw] * [dict get $pull_n w]
+            + [dict get $source_point cddw] * [dict get $pull_p w]}]
+        set fall($name) [expr {$node * 0.5 * $swing / $sink}]
+        set rise($name) [expr {$node * 0.5 * $swing / $source}]
+    }
+
+    # DB, the input inverter's output, drives the gates of MNP and MPP
+    set inverter_n [dict get $design inverter_n]
+    set inverter_p [dict get $design inverter_p]
+    lassign [drive $nmos $corner $inverter_n $vdd [expr {0.5 * $vdd}] 0] inverter_sink sink_point
+    lassign [drive $pmos $corner $inverter_p $vdd [expr {0.5 * $vdd}] 0] inverter_source source_point
+    set driver_gates [expr {[dict get $sink_point cggw] * [dict get $down_shape w] + [dict get $source_point cggw] * [dict get $up_shape w]}]
+    set db [expr {$driver_gates + [dict get $sink_point cddw] * [dict get $inverter_n w] + [dict get $source_point cddw] * [dict get $inverter_p w]}]
+    set db_fall [expr {$db * 0.5 * $vdd / $inverter_sink}]
+    set db_rise [expr {$db * 0.5 * $vdd / $inverter_source}]
+
+    # up: GN falls from D at once, GP rises after DB falls; down: GP falls after DB rises
+    set transfer_up [expr {max($fall(nominal), $db_fall + $rise(nominal))}]
+    set transfer_down [expr {max($db_rise + $fall(nominal), $rise(nominal))}]
+    set late_up [expr {max($fall(eighth), $db_fall + $rise(eighth))}]
+    set late_down [expr {max($db_rise + $fall(eighth), $rise(eighth))}]
+    set late_kick [expr {$gate_drain * $swing / $total}]
+    set late_tail [expr {$tau * log(($current * 1e-6 * $load + $late_kick) / $band)}]
+
+    return [dict create tau $tau cdac $cdac total $total vlow $vlow swing $swing kick $kick \
+        step $step band $band tail $tail gate $gate gate_drain $gate_drain sink $sink \
+        fall $fall(nominal) rise $rise(nominal) db_fall $db_fall db_rise $db_rise \
+        up [expr {$transfer_up + $tail}] down [expr {$transfer_down + $tail}] \
+        fault_up [expr {max($transfer_up + $tail, $late_up + $late_tail)}] \
+        fault_down [expr {max($transfer_down + $tail, $late_down + $late_tail)}] \
+        fall_eighth $fall(eighth)]
+}
+
+proc ::lavik::size::with_driver {spec design width} {
+    variable driver_length
+    variable driver_fingers
+    set total [expr {$driver_fingers * $width}]
+    set half [expr {$driver_fingers / 2}]
+    foreach {kind fingers} [list driver_n $driver_fingers driver_p $driver_fingers inverter_n $half inverter_p $half] {
+        dict set design $kind [shape [round_to [expr {$fingers * $width}] 0.005] $driver_length $fingers]
+    }
+    return $design
+}
+
+proc ::lavik::size::settle_all {spec design} {
+    variable driver_fingers
+    set eighth [expr {0.15 / [dict get $design driver_n w]}]
+    set found {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set found $name [settling $spec [corner_named $spec $name] $design $eighth]
+    }
+    return $found
+}
+
+proc ::lavik::size::slowest {settles} {
+    set times {}
+    dict for {name settle} $settles {
+        dict set times "$name up" [dict get $settle up]
+        dict set times "$name down" [dict get $settle down]
+    }
+    return [worst $times max]
+}
+
+# step 9: footprints in um2 of a device, a site of the array and the block
+
+proc ::lavik::size::footprint {shape} {
+    lassign [composition $shape] parallel series
+    set finger [expr {[dict get $shape w] / $parallel}]
+    set length [expr {[dict get $shape l] / $series}]
+    return [expr {$series * ($finger + 0.4) * ($parallel * ($length + 0.5) + 0.5)}]
+}
+
+# device footprints fill half of an array site and a third of the switch row and bias cell
+proc ::lavik::size::area {spec design} {
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    set used [expr {$elements + 4}]
+    set columns [expr {int(ceil(sqrt($used)))}]
+    set rows [expr {int(ceil(double($used) / $columns))}]
+    set sites [expr {($columns + 2) * ($rows + 2)}]
+    set site [expr {2.0 * ([footprint [dict get $design source]] + [footprint [dict get $design cascode]])}]
+    set element 0.0
+    foreach {kind count} {switch 2 driver_n 2 driver_p 2 inverter_n 1 inverter_p 1} {
+        set element [expr {$element + $count * [footprint [dict get $design $kind]]}]
+    }
+    set row [expr {3.0 * $elements * $element}]
+    set bias 0.0
+    foreach {kind count} {cascode 1 mirror 1 mirror_p 3 vcas_diode 1 vlow_diode 1} {
+        set bias [expr {$bias + $count * [footprint [dict get $design $kind]]}]
+    }
+    set bias [expr {3.0 * $bias}]
+    set core [expr {$sites * $site + $row + $bias}]
+    set ring [expr {4 * sqrt($core) * 2.4 + 4 * 2.4 ** 2}]
+    return [dict create columns $columns rows $rows sites $sites site $site row $row bias $bias \
+        core $core ring $ring total [expr {$core + $ring}]]
+}
+
+# the whole sizing; every limit that cannot be met fails here, before anything is written
+
+proc ::lavik::size::design {spec coefficients} {
+    variable grid
+    variable switch_length
+    variable switch_widths
+    variable cascode_lengths
+    variable driver_finger_widths
+    variable settle_share
+    variable fixed
+    variable nmos
+
+
+    # narrowest switch with which the headroom holds, then the shortest cascode that gives Zu
+    set required [zu_required $spec]
+    set chosen {}
+    set best {}
+    foreach width $switch_widths {
+        set fingers 2
+        while {$width / $fingers > 2.5 || abs($width / $fingers - [round_to [expr {$width / $fingers}] $grid]) > 1e-9} {
+            incr fingers
+        }
+        set switch [shape $width $switch_length $fingers]
+        foreach length $cascode_lengths {
+            set trial [lowest_gmid $spec $coefficients $switch [cascode_shape $spec $length]]
+            if {$best eq "" || [lindex [dict get $trial worst] 0] > [lindex [dict get $best worst] 0]} {
+                set best $trial
+            }
+            if {![dict get $trial feasible]} {
+                break
+            }
+            set resistances {}
+            dict for {name stack} [dict get $trial stacks] {
+                dict set resistances $name [zu $spec $stack]
+            }
+            lassign [worst $resistances min] corner lowest
+            dict set trial zu $resistances
+            if {$lowest >= $required} {
+                set chosen $trial
+                break
+            }
+            dict set best zu_short [list $corner $lowest $length]
+        }
+        if {$chosen ne ""} {
+            break
+        }
+    }
+    if {$chosen eq ""} {
+        if {[dict get $best feasible]} {
+            lassign [dict get $best zu_short] corner lowest length
+            fail [format "infeasible: output resistance %.1f Mohm at %s with a %g um cascode, at least %.1f Mohm needed" \
+                [expr {$lowest / 1e6}] $corner $length [expr {$required / 1e6}]]
+        }
+        lassign [dict get $best worst] margin corner part
+        fail [format "infeasible: headroom at %s, the %s is %.1f mV short with a %g um switch at source gm/ID %.2f" \
+            $corner $part [expr {-1000 * $margin}] [dict get $best design switch w] [dict get $best gmid]]
+    }
+    set design [dict get $chosen design]
+    dict set design mirror [dict get $design source]
+    dict for {kind sizes} $fixed {
+        lassign $sizes model w l ng
+        dict set design $kind [shape $w $l $ng]
+    }
+
+    # smallest driver that keeps the settling within its share of the limit at the slowest corner
+    set target [expr {$settle_share * [dict get $spec settling_time]}]
+    set settles {}
+    foreach width $driver_finger_widths {
+        set trial [with_driver $spec $design $width]
+        set trial_settles [settle_all $spec $trial]
+        lassign [slowest $trial_settles] where time
+        if {$time <= $target} {
+            set design $trial
+            set settles $trial_settles
+            break
+        }
+    }
+    if {$settles eq ""} {
+        fail [format "infeasible: settling %.2f ns at %s with %g um driver fingers, at most %.2f ns (%.0f %% of %g ns)" \
+            $time $where $width $target [expr {100 * $settle_share}] [dict get $spec settling_time]]
+    }
+
+    set area [area $spec $design]
+    if {[dict get $area total] > [dict get $spec area]} {
+        fail [format "infeasible: area %.0f um2 over the limit of %.0f um2" [dict get $area total] [dict get $spec area]]
+    }
+
+    set result [dict create spec $spec design $design chosen $chosen settles $settles area $area \
+        target $target required $required coefficients $coefficients]
+    set linearity [linearity $result]
+    foreach row {inl dnl} {
+        if {[dict get $linearity $row] > [dict get $spec $row]} {
+            fail [format "infeasible: %s %.3f LSB over the limit of %g LSB" $row [dict get $linearity $row] [dict get $spec $row]]
+        }
+    }
+    dict set result linearity $linearity
+    return $result
+}
+
+# worst INL over 3 x 40 samples near 3.3 sigma, worst DNL over 63 x 40 near 3.5 sigma
+proc ::lavik::size::linearity {result} {
+    set spec [dict get $result spec]
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    set matching [dict get $result chosen matching]
+    set device [sigma_device [dict get $result coefficients] [dict get $matching shape] [dict get $matching gmid]]
+    set lowest [lindex [worst [dict get $result chosen zu] min] 1]
+    set systematic [expr {$elements ** 2 * [dict get $spec load_resistance] / (4 * $lowest)}]
+    set random [expr {$device * sqrt($elements) / 2}]
+    return [dict create device $device systematic $systematic random $random \
+        inl [expr {3.3 * $random}] dnl [expr {3.5 * $device}] inl_se [expr {$systematic + 3.3 * $random}]]
+}
+
+# report
+
+proc ::lavik::size::line {text args} {
+    variable lines
+    lappend lines [format $text {*}$args]
+}
+
+proc ::lavik::size::shape_text {shape} {
+    lassign [composition $shape] parallel series
+    set text [format "W %g um, L %g um, %d finger%s" [dict get $shape w] [dict get $shape l] \
+        [dict get $shape ng] [expr {[dict get $shape ng] > 1 ? "s" : ""}]]
+    if {$series > 1} {
+        append text [format ", %d in series of L %g um" $series [expr {[dict get $shape l] / $series}]]
+    }
+    return $text
+}
+
+proc ::lavik::size::report {result} {
+    variable lines {}
+    variable headroom
+    variable sigma_margin
+    variable reference_units
+    variable zu_inl
+    variable settle_share
+    variable cascode_gmid
+    set spec [dict get $result spec]
+    set design [dict get $result design]
+    set chosen [dict get $result chosen]
+    set matching [dict get $chosen matching]
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    set load [dict get $spec load_resistance]
+    set current [unit_current $spec]
+    set coefficients [dict get $result coefficients]
+
+    line "lavik size [::lavik::generate::relative [file normalize [dict get $spec path]]]"
+    line ""
+    line "1 unit current"
+    line "  Iu = IFS / (2^N - 1) = %g uA / %d = %.4f uA" [dict get $spec full_scale_current] $elements $current
+    line ""
+    line "2 output window, switch on with its gate at VDD and its source-bulk voltage at VX"
+    line "  VOUT,min = VDD - IFS (1 + %g %%) RL" [dict get $spec full_scale_tolerance]
+    line "  switch [shape_text [dict get $design switch]]"
+    line "  %-8s %8s %8s %8s %8s %8s" corner VDD VOUT,min VGS,sw VX vdsat,sw
+    dict for {name stack} [dict get $chosen stacks] {
+        set switch [dict get $stack switch]
+        line "  %-8s %8.3f %8.3f %8.3f %8.3f %8.3f" $name [dict get [corner_named $spec $name] vdd] \
+            [dict get $stack vout] [dict get $switch vgs] [dict get $stack vx] [dict get $switch vdsat]
+    }
+    line "  table points: sg13_lv_nmos at ID/W = Iu / W, VDS = VOUT,min - VX, VSB = VX"
+    line ""
+    line "3 source gm/ID, the lowest with NS >= vdsat,s, VX - NS >= vdsat,c + %.0f mV and VBN - NREF >= vdsat,rc + %.0f mV" \
+        [expr {1000 * $headroom}] [expr {1000 * $headroom}]
+    line "  source gm/ID at tt %.2f 1/V (searched from the lowest up, bisected to 0.05)" [dict get $chosen gmid]
+    line "  VCAS diode [shape_text [dict get $design vcas_diode]], NS = VCAS - VGS,c(VSB = NS)"
+    line "  %-8s %7s %7s %7s %7s %7s %9s %9s %9s" corner VBN VCAS NS NREF vdsat,s source casc ref
+    dict for {name stack} [dict get $chosen stacks] {
+        set margins [margins $stack]
+        line "  %-8s %7.3f %7.3f %7.3f %7.3f %7.3f %6.1f mV %6.1f mV %6.1f mV" $name [dict get $stack vbn] \
+            [dict get $stack vcas] [dict get $stack ns] [dict get $stack nref] [dict get $stack source vdsat] \
+            [expr {1000 * [dict get $margins source]}] [expr {1000 * [dict get $margins cascode]}] \
+            [expr {1000 * [dict get $margins reference]}]
+    }
+    lassign [dict get $chosen worst] margin corner part
+    line "  binding: %s at %s, %.1f mV" $part $corner [expr {1000 * $margin}]
+    line ""
+    line "4 source area for the sigma/I row, element against the %d-unit reference" $reference_units
+    dict with coefficients {}
+    line "  Pelgrom fit of sg13_lv_nmos: AVT %g mV um, AB %g %% um, AW %g nm, AL %g nm (pair)" $avt $ab $aw $al
+    line "  sigma_pair^2 = ((gm/ID AVT)^2 + AB^2) / (W L) + (AW / W)^2 m / n + (AL / L)^2 n / m, m fingers, n in series"
+    line "  sigma_d = sigma_pair / sqrt(2), sigma_row = sigma_d sqrt(1 + 1/%d)" $reference_units
+    line "  target sigma_row = %g %% / %g = %.4f %%" [dict get $spec sigma_unit] $sigma_margin [expr {100 * [dict get $matching target]}]
+    line "  gm/ID at the mismatch corners, the highest taken: [join [lmap name [dict get $spec mismatch_corners] {format "%s %.3f" $name [dict get [at_current $::lavik::size::nmos [corner_named $spec $name] [dict get $matching shape] $current 0.3 0] gmid]}] {, }]"
+    set shape [dict get $matching shape]
+    set device [sigma_device $coefficients $shape [dict get $matching gmid]]
+    line "  at %s, gm/ID %.3f: sigma_d = %.4f %%, sigma_row = %.4f %%, W L = %.2f um2" [dict get $matching corner] \
+        [dict get $matching gmid] [expr {100 * $device}] [expr {100 * [dict get $matching sigma]}] \
+        [expr {[dict get $shape w] * [dict get $shape l]}]
+    line ""
+    line "5 source from the current density at tt, gm/ID %.2f, VDS 0.3 V" [dict get $chosen gmid]
+    line "  source [shape_text $shape]"
+    line ""
+    line "6 cascode at gm/ID %g at tt (VDS 0.2 V, VSB 0.3 V), shortest L with Zu >= N^2 RL / (4 x %g)" $cascode_gmid $zu_inl
+    line "  cascode [shape_text [dict get $design cascode]]"
+    line "  Zu required %.2f Mohm; Zu = r + (1 + (gm + gmb) r) / gds, source, cascode and switch in turn" [expr {[dict get $result required] / 1e6}]
+    line "  [join [lmap {name value} [dict get $chosen zu] {format "%s %.1f" $name [expr {$value / 1e6}]}] {, }] Mohm"
+    line ""
+    line "7 driver, smallest finger of eight with settling <= %.0f %% of %g ns = %.2f ns at the slowest corner" \
+        [expr {100 * $settle_share}] [dict get $spec settling_time] [dict get $result target]
+    foreach kind {driver_n driver_p inverter_n inverter_p} {
+        line "  %-10s [shape_text [dict get $design $kind]]" $kind
+    }
+    line ""
+    line "8 settling with stiff bias lines, VLOW from the VLOW diode at Iu"
+    line "  t = t_gate + RL (CL + C_DAC) ln((IFS RL + V_kick) / (0.5 LSB RL)), V_kick = N C_gd,sw (VDD - VLOW) / (CL + C_DAC)"
+    line "  t_gate = C_gate (VDD - VLOW) / 2 / I_driver, the off-going gate to mid-swing; down waits for DB"
+    line "  %-8s %6s %7s %7s %7s %8s %7s %7s %7s %7s %8s %8s" corner VLOW C_DAC tau V_kick I_drv t_gate up down "1/8 up" "1/8 down" ""
+    dict for {name settle} [dict get $result settles] {
+        line "  %-8s %6.3f %4.0f fF %7.3f %4.0f mV %5.2f uA %7.3f %7.3f %7.3f %7.3f %8.3f" $name \
+            [dict get $settle vlow] [dict get $settle cdac] [dict get $settle tau] [expr {1000 * [dict get $settle kick]}] \
+            [dict get $settle sink] [dict get $settle fall] [dict get $settle up] [dict get $settle down] \
+            [dict get $settle fault_up] [dict get $settle fault_down]
+    }
+    lassign [slowest [dict get $result settles]] where time
+    line "  slowest: %s, %.3f ns (times in ns; 1/8: one element's drivers at one finger of 0.15 um)" $where $time
+    line ""
+    set area [dict get $result area]
+    line "9 area"
+    line "  array of %d x %d sites with a ring of dummies, %d sites of %.1f um2" [dict get $area columns] [dict get $area rows] \
+        [dict get $area sites] [dict get $area site]
+    line "  switch row %.0f um2, bias cell %.0f um2, guard ring %.0f um2" [dict get $area row] [dict get $area bias] [dict get $area ring]
+    line "  block %.0f um2 (limit %.0f um2)" [dict get $area total] [dict get $spec area]
+    line "  quiescent current %.1f uA: full scale %g uA, reference %g uA and three bias branches of %g uA" \
+        [expr {[dict get $spec full_scale_current] + 4 * $current}] [dict get $spec full_scale_current] $current $current
+    line ""
+    set linearity [dict get $result linearity]
+    line "predictions"
+    line "  sigma/I of element 31 against the reference at %s: %.3f %% (limit %g %%)" [dict get $matching corner] \
+        [expr {100 * [dict get $matching sigma]}] [dict get $spec sigma_unit]
+    line "  full-scale current %.2f uA (N Iu, reference and element drains equal)" [full_scale $result]
+    line "  INL: random sigma = sigma_d sqrt(N) / 2 = %.4f LSB, worst near %.3f LSB; single-ended N^2 RL / (4 Zu) = %.4f LSB" \
+        [dict get $linearity random] [dict get $linearity inl] [dict get $linearity systematic]
+    line "  DNL: worst near 3.5 sigma_d = %.3f LSB" [dict get $linearity dnl]
+    return [join $lines \n]\n
+}
+
+proc ::lavik::size::full_scale {result} {
+    set spec [dict get $result spec]
+    return [expr {(2 ** [dict get $spec resolution] - 1) * [unit_current $spec]}]
+}
+
+# record
+
+proc ::lavik::size::record {result origin} {
+    variable fixed
+    set spec [dict get $result spec]
+    set design [dict get $result design]
+    set text "# generated by lavik size from $origin\n\n"
+    append text "cell [dict get $spec cell]\nbits [dict get $spec resolution]\n"
+    append text "unit_current [format %g [unit_current $spec]]\n\n"
+    foreach kind {source cascode switch driver_n driver_p inverter_n inverter_p mirror mirror_p vcas_diode vlow_diode} {
+        set shape [dict get $design $kind]
+        set model [expr {$kind in {driver_p inverter_p mirror_p} ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        lassign [composition $shape] parallel series
+        set line [format "device %-11s %s w %-5g l %-5g ng %d" $kind $model [dict get $shape w] \
+            [expr {[dict get $shape l] / $series}] [dict get $shape ng]]
+        if {$series > 1} {
+            append line " series $series"
+        }
+        append text [string trimright $line]\n
+    }
+    return $text
+}
+
+proc ::lavik::size::run {path {record_path {}} {report_path {}}} {
+    variable nmos
+    set spec [::lavik::spec::load $path]
+    dict for {name corner} [dict get $spec corners] {
+        dict set spec corners $name name $name
+    }
+    dict for {name corner} [dict get $spec corners] {
+        ::lavik::tables::check_corner [dict get $corner process] [dict get $corner temp]
+    }
+    set current [unit_current $spec]
+    if {abs([dict get $spec reference_current] / $current - 1) > 1e-6} {
+        fail "the reference current [dict get $spec reference_current] uA is not the unit current [format %.4g $current] uA, which the bias cell mirrors 1:1"
+    }
+    set result [design $spec [::lavik::pelgrom::coefficients $nmos]]
+    set origin [::lavik::generate::relative [file normalize $path]]
+    if {$record_path eq ""} {
+        set record_path [::lavik::record::path [dict get $spec cell]]
+    }
+    if {$report_path eq ""} {
+        set report_path [file join $::lavik::root build size [dict get $spec cell].txt]
+    }
+    set text [report $result]
+    ::lavik::write_file $record_path [record $result $origin]
+    ::lavik::write_file $report_path $text
+    puts -nonewline $text
+    return $result
+}

@@ -1,0 +1,17 @@
+# a record whose source has 1.5 devices in series
+
+cell dac6
+bits 6
+unit_current 4.0
+
+device source      sg13_lv_nmos w 2.5  l 10   ng 1 series 1.5
+device cascode     sg13_lv_nmos w 10   l 2    ng 2
+device switch      sg13_lv_nmos w 4    l 0.13 ng 2
+device driver_n    sg13_lv_nmos w 1.2  l 0.13 ng 8
+device driver_p    sg13_lv_pmos w 1.2  l 0.13 ng 8
+device inverter_n  sg13_lv_nmos w 0.6  l 0.13 ng 4
+device inverter_p  sg13_lv_pmos w 0.6  l 0.13 ng 4
+device mirror      sg13_lv_nmos w 2.5  l 10   ng 1
+device mirror_p    sg13_lv_pmos w 2    l 2    ng 1
+device vcas_diode  sg13_lv_nmos w 1.8  l 10   ng 1
+device vlow_diode  sg13_lv_nmos w 1    l 1    ng 1

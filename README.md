@@ -1,6 +1,6 @@
 # Lavik
 
-Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds the element (dac6_unit) and the bias cell (dac6_bias) of dac6, drawn and signed off, and the device tables and Pelgrom fit from which the sizes will be chosen. The design is described in doc/dac6.rst and the characterisation in doc/characterisation.rst.
+Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds the element (dac6_unit) and the bias cell (dac6_bias) of dac6, sized by the tool from specs/dac6.spec, drawn and signed off, with the device tables and Pelgrom fit that the sizing reads. The design is described in doc/dac6.rst, the sizing in doc/sizing.rst and the characterisation in doc/characterisation.rst.
 
 ## Set-up and use
 
@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up:
     make signoff              # installs what is missing, builds everything, runs signoff run signoff/dac6.toml
     make test                 # builds the netlists and the device tables, and runs the tests
 
-`make test` ends with a line 'N passed, N failed'. Both commands build the device tables once (`make tables`, about 2.5 minutes on 8 cores). CI (`.ci/run`) builds the schematics, netlists and layouts from source, runs the tests, runs the benches on the schematics (`signoff sim signoff/dac6.toml unit --schematic`, and the same for `startup`), runs `signoff run signoff/dac6.toml` and prints signoff/pending.
+`make test` ends with a line 'N passed, N failed'. Both commands build the device tables once (`make tables`, about 3.5 minutes on 8 cores) and size dac6 from them (`make sizing`, under a minute). CI (`.ci/run`) builds the schematics, netlists and layouts from source, runs the tests, runs the benches on the schematics (`signoff sim signoff/dac6.toml unit --schematic`, and the same for `startup`), runs `signoff run signoff/dac6.toml` and prints signoff/pending.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice, xschem, KLayout, Magic and Netgen, with the IHP SG13G2 PDK under $PDK_ROOT. scripts/setup.sh installs Tcl, tcllib and gnuplot from Debian's packages where they are missing. Sign-off is only what `signoff run` prints as its last line: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which lists the open items of the specification.
 
@@ -17,6 +17,7 @@ The project needs these tools on PATH: `signoff` (the sign-off command), ngspice
 
 | Command | Reads | Writes |
 |---|---|---|
+| `bin/lavik size specs/dac6.spec` (`make sizing`) | specification file, build/tables/ | designs/dac6/sizing.tcl (committed), build/size/dac6.txt report |
 | `bin/lavik record dac6` | designs/dac6/sizing.tcl | nothing; checks the sizing record |
 | `bin/lavik generate dac6` (`make schematics`) | sizing record | xschem/ schematics, symbols and testbenches (committed) |
 | `bin/lavik netlist dac6` (`make netlists`) | xschem/ | build/netlist/ SPICE netlists |
@@ -33,9 +34,10 @@ The sizing record holds every device size, so the schematic writer and the layou
 | Path | Contents |
 |---|---|
 | bin/lavik, lib/lavik/ | the Tcl package and its command |
-| designs/dac6/sizing.tcl | sizing record of dac6 |
+| specs/dac6.spec | specification file of dac6 |
+| designs/dac6/sizing.tcl | sizing record of dac6, written by lavik size |
 | xschem/ | generated schematics, symbols and testbenches |
 | layout/ | KLayout generator of the cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | tests, test inputs written here (cases/) and taken from elsewhere (fixtures/) |
-| doc/ | reference manual (dac6, characterisation), design review and CI time table |
+| doc/ | reference manual (dac6, sizing, characterisation), design review and CI time table |
