@@ -132,7 +132,7 @@ In dac6_unit the source, cascode and switches form the bottom row, with VX kept 
 Results
 -------
 
-The figures below come from `signoff run signoff/dac6.toml` of this release, on netlists extracted from the layouts (build/signoff/dac6/spec/values.csv), and from the headroom tests of `make test`, which use the schematic netlists. drc, lvs and pex pass for both cells.
+The figures below come from `signoff run signoff/dac6.toml` of this release with the record of lavik size, on netlists extracted from the layouts (build/signoff/dac6/spec/values.csv), and from the headroom tests of `make test`, which use the schematic netlists. drc, lvs and pex pass for both cells.
 
 .. list-table:: Rows after extraction
    :header-rows: 1
@@ -143,40 +143,40 @@ The figures below come from `signoff run signoff/dac6.toml` of this release, on 
      - ref_match (mV)
      - startup_unit (uA)
    * - tt
-     - 3.986
-     - 230
-     - -6.0
-     - 3.987
+     - 3.994
+     - 341
+     - -4.0
+     - 3.995
    * - ss_hot
-     - 3.985
-     - 149
-     - -0.6
-     - 3.987
+     - 3.991
+     - 239
+     - 4.5
+     - 3.992
    * - ss_cold
-     - 3.965
-     - 182
-     - 0.2
-     - 3.966
+     - 3.988
+     - 649
+     - 3.8
+     - 3.988
    * - ff_hot
-     - 3.999
-     - 270
-     - -13.4
-     - 3.999
+     - 4.025
+     - 139
+     - -11.4
+     - 4.027
    * - ff_cold
-     - 3.980
-     - 365
-     - -9.5
-     - 3.980
+     - 3.997
+     - 393
+     - -8.4
+     - 3.998
    * - sf_low
-     - 3.979
-     - 179
-     - -1.5
-     - 3.980
+     - 3.989
+     - 374
+     - 2.0
+     - 3.990
    * - fs_low
-     - 3.984
-     - 194
-     - -4.1
-     - 3.985
+     - 3.994
+     - 196
+     - -1.5
+     - 3.995
 
 .. list-table:: Headroom margins with the output at 0.80 V (mV)
    :header-rows: 1
@@ -186,19 +186,19 @@ The figures below come from `signoff run signoff/dac6.toml` of this release, on 
      - cascode VDS over vdsat + 50 mV
      - reference cascode VDS over vdsat + 50 mV
    * - ss_hot
-     - -8.5
-     - 50.9
-     - 40.0
+     - 9.6
+     - -44.7
+     - 40.7
    * - ss_cold
-     - -11.7
-     - 126.6
-     - 144.9
+     - 51.7
+     - 0.4
+     - 100.3
    * - ff_hot
-     - 19.3
-     - 253.1
-     - -45.1
+     - -38.3
+     - 255.6
+     - 27.5
 
-The source sits under its vdsat at both ss corners and the reference cascode keeps only 5 mV over its vdsat at ff_hot. These are the listed misses of tests/misses (finding 7 of the design review). The rows above hold in spite of them, because the reference and the element sit at the same drain voltage.
+With the sized record the reference cascode keeps its margin at every corner. The element cascode is 44.7 mV short at ss_hot, where the sizing's tables predicted 2.6 mV over, and the source's top device is under its vdsat at ff_hot with the output forced to 0.80 V. These are the listed misses of tests/misses, and doc/sizing.rst gives the likely cause. The rows above hold in spite of them, because the reference and the element sit at the same drain voltage.
 
 .. list-table:: Cell sizes (signoff lvs)
    :header-rows: 1
@@ -206,8 +206,8 @@ The source sits under its vdsat at both ss corners and the reference cascode kee
    * - Cell
      - Area (um2)
    * - dac6_unit
-     - 387.6
+     - 515.3
    * - dac6_bias
-     - 672.6
+     - 810.4
 
 rout_mohm at tt was also computed by hand from gm, gmb and gds of source, cascode and switch at the bench's operating point on the schematic (test unit_bench_against_stack). Both give 230.0 Mohm. With the copy device of the bias cell cascoded from VCAS and made weaker than the VCAS diode, the startup bench reads 0.013 uA at tt (test startup_bench_sees_stuck_bias), so the bench does see a bias that stays off.

@@ -154,3 +154,5 @@ The tests of ``make test`` hold the predictions against ngspice at one corner ea
 Each equation is also compared with a hand calculation at one point, and every choice of a worst corner is tested with unequal values in both orders. The headroom tests of ``make test`` measure the three margins on the schematic at ss_hot, ss_cold and ff_hot.
 
 The tables do not hold the series stack itself, so the source's vdsat and gate voltage in steps 3 and 5 come from the long-channel scaling of step 5. The headroom tests hold the real stack to the same rule on the schematic, with the top device's VDS against its vdsat.
+
+On the schematic the sized design misses the rule at ss_hot, where the headroom tests (output at 0.80 V) leave the element cascode 44.7 mV short. There NS sits at 0.394 V against the predicted 0.359 V, VX at 0.531 V against 0.543 V, and the cascode's vdsat is 131 mV. The tables are made with 2 um wide devices, and the VCAS diode (0.16 um wide) and the cascode fingers (8.47 um) are far from that width, which is the likely cause. At ff_hot with the output forced to 0.80 V, which the sizing does not assume (its output is at VDD - 0.277 V), the source's top device is 38.3 mV under its vdsat. Both are listed misses of tests/misses. The rows unit_current, unit_rout, ref_match and startup_unit still hold at every corner after extraction (element current 3.988 to 4.025 uA, output resistance 139 to 649 Mohm, reference drain within -11.4 to 4.5 mV of the element drain, in the signoff run of this release).

@@ -20,19 +20,28 @@ proc with_bias {deck netlist} {
     return $result
 }
 
-# small-signal stack of the element at the unit bench's point
-set stack_control {
-op
-let idac = -i(vout)
-print idac v(xbias.nref) v(xunit.ns)
-print @n.xunit.xms.nsg13_lv_nmos[gm] @n.xunit.xms.nsg13_lv_nmos[gmb] @n.xunit.xms.nsg13_lv_nmos[gds]
-print @n.xunit.xmc.nsg13_lv_nmos[gm] @n.xunit.xmc.nsg13_lv_nmos[gmb] @n.xunit.xmc.nsg13_lv_nmos[gds]
-print @n.xunit.xmsp.nsg13_lv_nmos[gm] @n.xunit.xmsp.nsg13_lv_nmos[gmb] @n.xunit.xmsp.nsg13_lv_nmos[gds]
+# small-signal stack of the element at the unit bench's point, series source devices from the bottom
+proc stack_devices {} {
+    set series [dict get [lavik::record::load [lavik::record::path dac6]] device source series]
+    set devices {}
+    if {$series == 1} {
+        lappend devices xms
+    } else {
+        for {set index 1} {$index <= $series} {incr index} {
+            lappend devices xms_$index
+        }
+    }
+    return [list {*}$devices xmc xmsp]
 }
 
-proc stack_rout {values} {
+set stack_control "op\nlet idac = -i(vout)\nprint idac v(xbias.nref) v(xunit.ns)\n"
+foreach device [stack_devices] {
+    append stack_control "print @n.xunit.$device.nsg13_lv_nmos\[gm\] @n.xunit.$device.nsg13_lv_nmos\[gmb\] @n.xunit.$device.nsg13_lv_nmos\[gds\]\n"
+}
+
+proc stack_rout {values {devices {xms xmc xmsp}}} {
     set resistance 0
-    foreach device {xms xmc xmsp} {
+    foreach device $devices {
         foreach part {gm gmb gds} {
             set $part [value $values "@n.xunit.$device.nsg13_lv_nmos\[$part\]"]
         }
@@ -50,7 +59,7 @@ test unit_bench_against_stack {
     set difference [expr {([value $point v(xbias.nref)] - [value $point v(xunit.ns)]) * 1000}]
     expect {abs([value $bench ref_vds_mv] - $difference) < 0.5} \
         "ref_vds_mv is [value $bench ref_vds_mv], the operating point gives $difference"
-    set hand [stack_rout $point]
+    set hand [stack_rout $point [stack_devices]]
     puts [format "     rout_mohm %.1f from the bench, %.1f from the stack's gm, gmb and gds" [value $bench rout_mohm] $hand]
     near [value $bench rout_mohm] $hand 0.25 "rout_mohm against gm, gmb and gds of the stack"
 }
