@@ -53,7 +53,7 @@ proc unit_sigma {corner seeds} {
         ::lavik::write_file [file join $folder unit.cir] $circuit
         set lines [list "* unit samples" .control "set num_threads=1"]
         foreach seed [lrange $seeds $first [expr {$first + $chunk - 1}]] {
-            lappend lines "setseed $seed" "source unit.cir" op "let iunit_ua = -i(vout) * 1e6" \
+            lappend lines "setseed $seed" "source unit.cir" "option noopiter" op "let iunit_ua = -i(vout) * 1e6" \
                 "echo sample $seed" "print iunit_ua" remcirc
         }
         lappend lines .endc

@@ -83,10 +83,22 @@ test startup_bench_starts {
     expect {$current > 3.88 && $current < 4.12} "iunit_ua is $current after the ramp"
 }
 
+# the built bias cell with its copy device MM cascoded from VCAS by a device of W, L and fingers
+proc cascoded_copy {w l ng} {
+    set text [bench_deck dac6_bias]
+    if {![regsub -line {^(XMM(?:_\d+)?) NP (\S+) (\S+) (.*)$} $text \
+            "\\1 NPC \\2 \\3 \\4\nXMMC NP VCAS NPC VSS sg13_lv_nmos w=${w}u l=${l}u ng=$ng m=1" text]} {
+        error "the bias netlist has no copy device MM draining into NP"
+    }
+    if {![regexp {\.subckt dac6_bias .*?\n\.ends} $text netlist]} {
+        error "the bias netlist holds no dac6_bias subcircuit"
+    }
+    return $netlist
+}
+
 # a copy mirror cascoded from VCAS and weaker than the VCAS diode holds the bias off
 test startup_bench_sees_stuck_bias {
-    set netlist [read_file [file join $::harness::root tests cases bias_stuck_copy.spice]]
-    set bench [values [ngspice [run_folder startup_stuck] [with_bias [bench_deck startup_tb] $netlist]]]
+    set bench [values [ngspice [run_folder startup_stuck] [with_bias [bench_deck startup_tb] [cascoded_copy 0.5 10 1]]]]
     set current [value $bench iunit_ua]
     puts [format "     iunit_ua %.4f with the copy cascoded from VCAS" $current]
     expect {$current < 0.5} "iunit_ua is $current uA with a bias that should stay off"
@@ -94,7 +106,8 @@ test startup_bench_sees_stuck_bias {
 
 # the same cascode at the element cascode's size starts from subthreshold current
 test startup_bench_strong_cascoded_copy {
-    set netlist [read_file [file join $::harness::root tests cases bias_strong_cascoded_copy.spice]]
+    set cascode [dict get [lavik::record::load [lavik::record::path dac6]] device cascode]
+    set netlist [cascoded_copy [dict get $cascode w] [dict get $cascode l] [dict get $cascode ng]]
     set bench [values [ngspice [run_folder startup_strong] [with_bias [bench_deck startup_tb] $netlist]]]
     set current [value $bench iunit_ua]
     puts [format "     iunit_ua %.4f with the copy cascoded from VCAS by the element cascode's size" $current]

@@ -192,19 +192,7 @@ test size_footprint_by_hand {
     near [lavik::size::footprint {w 2 l 10 ng 1 series 2}] [expr {2 * 2.4 * (5.5 + 0.5)}] 1e-12 "series source footprint"
 }
 
-# the settling equation against its own terms at one corner
-test size_settling_by_hand {
-    set record [lavik::record::load [lavik::record::path dac6]]
-    set design [record_design $record]
-    set spec [dac6_spec]
-    set settle [lavik::size::settling $spec [dict get $spec corners ss_hot] $design 0.125]
-    dict with settle {}
-    near $tau [expr {1000 * (300 + $cdac) * 1e-6}] 1e-12 "tau"
-    near $kick [expr {63 * $gate_drain * $swing / (300 + $cdac)}] 1e-12 "kick"
-    near $tail [expr {$tau * log((0.252 + $kick) / 0.002)}] 1e-12 "tail"
-    near $down [expr {$db_rise + $fall + $tail}] 1e-12 "down"
-}
-
+# the record's sizes as a design, series sources at their whole length
 proc record_design {record} {
     set design {}
     dict for {kind sizes} [dict get $record device] {
@@ -279,6 +267,20 @@ test record_refuses_fractional_series {
     refuses {*series of source is '1.5', not a whole number*} {
         lavik::record::load [file join $::harness::root tests cases sizing_fractional_series.tcl]
     }
+}
+
+# the settling equation against its own terms at one corner
+test size_settling_by_hand {
+    set record [lavik::record::load [lavik::record::path dac6]]
+    set design [record_design $record]
+    set spec [dac6_spec]
+    set settle [lavik::size::settling $spec [dict get $spec corners ss_hot] $design 0.125]
+    dict with settle {}
+    near $cdac [expr {63 * ($drain + $cx / $gain)}] 1e-12 "C_DAC"
+    near $tau [expr {1000 * (300 + $cdac) * 1e-6}] 1e-12 "tau"
+    near $kick [expr {63 * $gate_drain * $swing / (300 + $cdac)}] 1e-12 "kick"
+    near $tail [expr {$tau * log((0.252 + $kick) / 0.002)}] 1e-12 "tail"
+    near $down [expr {$db_rise + $fall + $tail}] 1e-12 "down"
 }
 
 # the headroom rule just inside and just past its limit

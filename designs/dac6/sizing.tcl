@@ -4,14 +4,19 @@ cell dac6
 bits 6
 unit_current 4
 
-device source      sg13_lv_nmos w 2.03  l 5.06  ng 1 series 2
-device cascode     sg13_lv_nmos w 33.88 l 1     ng 4
-device switch      sg13_lv_nmos w 2     l 0.13  ng 2
-device driver_n    sg13_lv_nmos w 1.2   l 0.13  ng 8
-device driver_p    sg13_lv_pmos w 1.2   l 0.13  ng 8
-device inverter_n  sg13_lv_nmos w 0.6   l 0.13  ng 4
-device inverter_p  sg13_lv_pmos w 0.6   l 0.13  ng 4
-device mirror      sg13_lv_nmos w 2.03  l 5.06  ng 1 series 2
-device mirror_p    sg13_lv_pmos w 2     l 2     ng 1
-device vcas_diode  sg13_lv_nmos w 0.16  l 0.5   ng 1
-device vlow_diode  sg13_lv_nmos w 1     l 1     ng 1
+device source         sg13_lv_nmos w 2.03  l 5.06  ng 1 series 2
+device cascode        sg13_lv_nmos w 33.88 l 1     ng 4
+device switch         sg13_lv_nmos w 2     l 0.13  ng 2
+device driver_n       sg13_lv_nmos w 1.2   l 0.13  ng 8
+device driver_p       sg13_lv_pmos w 1.2   l 0.13  ng 8
+device inverter_n     sg13_lv_nmos w 0.6   l 0.13  ng 4
+device inverter_p     sg13_lv_pmos w 0.6   l 0.13  ng 4
+device mirror         sg13_lv_nmos w 2.03  l 5.06  ng 1 series 2
+device mirror_p       sg13_lv_pmos w 2     l 2     ng 1
+device vcas_diode     sg13_lv_nmos w 0.16  l 0.5   ng 1
+device vlow_reference sg13_lv_nmos w 1     l 10    ng 1
+device vlow_follower  sg13_lv_nmos w 4     l 0.5   ng 1
+device vlow_sink      sg13_lv_nmos w 2.5   l 0.13  ng 1
+device vlow_cap       sg13_lv_pmos w 160   l 10    ng 16
+device vcas_cap       sg13_lv_nmos w 50    l 10    ng 5
+device vbn_cap        sg13_lv_nmos w 10    l 10    ng 1

@@ -1,10 +1,11 @@
 namespace eval ::lavik::generate {
     variable kit ihp-sg13g2
-    variable benches {unit_tb startup_tb}
+    variable benches {unit_tb startup_tb settle_tb ramp_tb}
 
     variable directions {
         dac6_unit {VDD inout VSS inout VBN in VCAS in VLOW in D in IOUTP out IOUTN out}
         dac6_bias {VDD inout VSS inout IREF in VCAS out VLOW out}
+        dac6 {VDD inout VSS inout IREF in IOUTP out IOUTN out}
     }
 
     # source at the bottom, cascode and switches above it, drivers to the right
@@ -21,11 +22,26 @@ namespace eval ::lavik::generate {
         }
     }
 
-    # testbench connections of the cells, port then net
+    # testbench connections of the cells, port then net; a bit of D is a port D[k]
     variable wiring {
-        xbias dac6_bias {VDD VDD VSS 0 IREF IREF VCAS VCAS VLOW VLOW}
-        xunit dac6_unit {VDD VDD VSS 0 VBN IREF VCAS VCAS VLOW VLOW D VDD IOUTP IOUTP IOUTN IOUTN}
+        unit_tb {
+            xbias dac6_bias {VDD VDD VSS 0 IREF IREF VCAS VCAS VLOW VLOW}
+            xunit dac6_unit {VDD VDD VSS 0 VBN IREF VCAS VCAS VLOW VLOW D VDD IOUTP IOUTP IOUTN IOUTN}
+        }
+        settle_tb {
+            xdac dac6 {VDD VDD VSS 0 IREF IREF D DIN IOUTP IOUTP IOUTN IOUTN}
+        }
+        ramp_tb {
+            xdac dac6 {VDD VDD VSS 0 IREF IREF D VDD IOUTP IOUTP IOUTN IOUTN}
+        }
     }
+
+    # the block's elements in a grid, the bias cell to their left
+    variable columns 8
+    variable pitch {440 260}
+
+    # settle bench step, from its accuracy run (doc/dac6.rst)
+    variable settle_step 50p
 
     variable script {}
     variable symbols {}
@@ -130,7 +146,17 @@ proc ::lavik::generate::direction {cell port} {
     if {[dict exists $directions $cell $port]} {
         return [dict get $directions $cell $port]
     }
+    if {[regexp {^D\[\d+\]$} $port]} {
+        return in
+    }
     return inout
+}
+
+proc ::lavik::generate::ports {record cell} {
+    if {$cell in [::lavik::topology::cells]} {
+        return [::lavik::topology::ports $cell]
+    }
+    return [::lavik::topology::block_ports $record]
 }
 
 proc ::lavik::generate::device {device x y} {
@@ -165,20 +191,52 @@ proc ::lavik::generate::schematic {record cell seed target} {
         device $device $x $y
     }
 
-    set y -560
-    foreach port [::lavik::topology::ports $cell] {
+    port_pins $cell [::lavik::topology::ports $cell] -320 -560
+    emit saveas $target schematic
+}
+
+proc ::lavik::generate::port_pins {cell ports x y} {
+    foreach port $ports {
         set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} [direction $cell $port]]
-        emit instance $symbol -320 [incr y 40] 0 0 "name=[next_name p] lab=$port"
+        emit instance $symbol $x [incr y 40] 0 0 "name=[next_name p] lab=$port"
     }
+}
+
+# one instance of a cell symbol with a label on each pin
+proc ::lavik::generate::placed {record instance cell x y connections} {
+    emit instance $cell.sym $x $y 0 0 "name=$instance"
+    lassign [pins $cell [ports $record $cell]] floor places
+    dict for {port net} $connections {
+        lassign [dict get $places $port] side px py
+        label [expr {$x + $px}] [expr {$y + $py}] $net [expr {$side ne "left"}]
+    }
+}
+
+proc ::lavik::generate::block_schematic {record cell seed target} {
+    variable columns
+    variable pitch
+    start $seed
+    lassign $pitch dx dy
+    set index 0
+    foreach entry [::lavik::topology::block_instances $record] {
+        lassign $entry instance symbol connections
+        if {$symbol eq "dac6_bias"} {
+            placed $record $instance $symbol -600 0 $connections
+            continue
+        }
+        placed $record $instance $symbol [expr {$dx * ($index % $columns)}] [expr {$dy * ($index / $columns)}] $connections
+        incr index
+    }
+    port_pins $cell [::lavik::topology::block_ports $record] -1000 -560
     emit saveas $target schematic
 }
 
 # cell symbols
 
 # port to side and pin place, inputs left, outputs right, VSS below and other supplies above
-proc ::lavik::generate::pins {cell} {
+proc ::lavik::generate::pins {cell ports} {
     set sides {left {} right {} top {} bottom {}}
-    foreach port [::lavik::topology::ports $cell] {
+    foreach port $ports {
         switch -- [direction $cell $port] {
             in {set side left}
             out {set side right}
@@ -208,14 +266,14 @@ proc ::lavik::generate::pins {cell} {
     return [list $floor $found]
 }
 
-proc ::lavik::generate::symbol {cell seed target} {
+proc ::lavik::generate::symbol {cell ports seed target} {
     start $seed
     emit set schsymbolprop "type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\""
-    lassign [pins $cell] floor places
+    lassign [pins $cell $ports] floor places
 
     # pin boxes first and in port order, since their order is the subcircuit's
     emit set rectcolor 5
-    foreach port [::lavik::topology::ports $cell] {
+    foreach port $ports {
         lassign [dict get $places $port] side x y
         emit rect [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] -1 \
             "name=$port dir=[direction $cell $port]"
@@ -225,7 +283,7 @@ proc ::lavik::generate::symbol {cell seed target} {
     foreach {x1 y1 x2 y2} [list -130 -40 130 -40 130 -40 130 $floor 130 $floor -130 $floor -130 $floor -130 -40] {
         emit line $x1 $y1 $x2 $y2 -1 {}
     }
-    foreach port [::lavik::topology::ports $cell] {
+    foreach port $ports {
         lassign [dict get $places $port] side x y
         switch -- $side {
             left {
@@ -267,15 +325,22 @@ proc ::lavik::generate::bench {record name seed target} {
     variable wiring
     start $seed
     set current [format %gu [dict get $record unit_current]]
+    set params {}
 
+    set cells [expr {[dict exists $wiring $name] ? [dict get $wiring $name] : [dict get $wiring unit_tb]}]
     set x 0
-    foreach {instance cell connections} $wiring {
-        emit instance $cell.sym $x 0 0 0 "name=$instance"
-        lassign [pins $cell] floor places
+    foreach {instance cell connections} $cells {
+        set expanded {}
         dict for {port net} $connections {
-            lassign [dict get $places $port] side px py
-            label [expr {$x + $px}] $py $net [expr {$side ne "left"}]
+            if {$cell eq "dac6" && $port eq "D"} {
+                foreach bit [lsearch -all -inline -glob [ports $record $cell] {D\[*}] {
+                    dict set expanded $bit $net
+                }
+            } else {
+                dict set expanded $port $net
+            }
         }
+        placed $record $instance $cell $x 0 $expanded
         incr x 600
     }
 
@@ -310,14 +375,55 @@ proc ::lavik::generate::bench {record name seed target} {
                 {meas tran vcas_v find v(vcas) at=19u}
             }
         }
+        settle_tb {
+            # the 63-to-0 edge at tdown; the hold runs move it past their end
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value={vdd}"
+            two_pin isource.sym iref 160 300 VDD IREF "value=$current"
+            two_pin vsource.sym vdin 320 300 DIN 0 \
+                "value=\"pwl(0 0 4.95n 0 5.05n {vdd} \{tdown - 5e-11\} {vdd} \{tdown + 5e-11\} 0)\""
+            loads 480
+            set save {
+                {let vlow = v(xdac.vlow)}
+                {let vcas = v(xdac.vcas)}
+                {let vbn = v(iref)}
+            }
+            set waves "din ioutp ioutn vlow vcas vbn"
+            set params {{.param tdown=25n}}
+            set control [list {set num_threads=1} {set wr_singlescale} {set wr_vecnames} \
+                {option reltol=1e-4} "tran $::lavik::generate::settle_step 45n 0 $::lavik::generate::settle_step" {*}$save \
+                "wrdata settle_fine.txt $waves" \
+                {alterparam tdown=1u} reset {tran 0.1n 210n 0 1n} {*}$save "wrdata settle_hold_up.txt $waves" \
+                {alterparam tdown=25n} reset {tran 0.1n 230n 0 1n} {*}$save "wrdata settle_hold_down.txt $waves"]
+        }
+        ramp_tb {
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value=\"pwl(0 0 10u {vdd})\""
+            two_pin bsource.sym bref 160 300 VDD IREF \
+                "VAR=i FUNC=\"$current * tanh(max(v(VDD) - v(IREF), 0) / 50m)\" m=1"
+            loads 480
+            set control {
+                {tran 20n 20u}
+                {let ifs = (v(VDD) - v(IOUTP)) / 1k * 1e6}
+                {meas tran ifs_ua find ifs at=19u}
+            }
+        }
         default {
             error "lavik generate: no testbench $name"
         }
     }
 
-    code models -700 -300 {{.lib cornerMOSlv.lib mos_tt} {.param vdd=1.2}}
+    code models -700 -300 [list {.lib cornerMOSlv.lib mos_tt} {.param vdd=1.2} {*}$params]
     code control -700 -180 [list .control {*}$control .endc]
     emit saveas $target schematic
+}
+
+# 1 kohm in parallel with 300 fF from each output to VDD
+proc ::lavik::generate::loads {x} {
+    foreach output {IOUTP IOUTN} {
+        set name [string tolower [string range $output 4 end]]
+        two_pin res.sym rload$name $x 300 $output VDD "value=1k m=1"
+        two_pin capa.sym cload$name [expr {$x + 160}] 300 $output VDD "value=300f m=1"
+        incr x 320
+    }
 }
 
 # generate
@@ -343,9 +449,13 @@ proc ::lavik::generate::run {record} {
     set files {}
     foreach cell [::lavik::topology::cells] {
         schematic $record $cell $seed [file join $stage $cell.sch]
-        symbol $cell $seed [file join $stage $cell.sym]
+        symbol $cell [::lavik::topology::ports $cell] $seed [file join $stage $cell.sym]
         lappend files $cell.sch $cell.sym
     }
+    set block [dict get $record cell]
+    block_schematic $record $block $seed [file join $stage $block.sch]
+    symbol $block [::lavik::topology::block_ports $record] $seed [file join $stage $block.sym]
+    lappend files $block.sch $block.sym
     foreach name $benches {
         bench $record $name $seed [file join $stage $name.sch]
         lappend files $name.sch
@@ -354,7 +464,7 @@ proc ::lavik::generate::run {record} {
     # xschem places a missing symbol as an empty box and carries on, so look them up first
     set lookups {}
     foreach symbol [dict keys $symbols] {
-        if {[file rootname $symbol] ni [::lavik::topology::cells]} {
+        if {[file rootname $symbol] ni [list {*}[::lavik::topology::cells] $block]} {
             append lookups "    if {!\[file exists \[abs_sym_path [list $symbol]\]\]} {\n"
             append lookups "        error [list "symbol $symbol is not on XSCHEM_LIBRARY_PATH"]\n    }\n"
         }
@@ -408,7 +518,8 @@ proc ::lavik::generate::netlist_one {schematic name {ports {}}} {
         error "lavik netlist: no symbol $symbol for $instance in [relative $schematic], see [relative $log]"
     }
     set header ".subckt [file rootname $name] [join $ports]"
-    if {$ports ne {} && $header ni [split $text \n]} {
+    set joined [string map [list "\n+ " " "] $text]
+    if {$ports ne {} && $header ni [split $joined \n]} {
         error "lavik netlist: [relative $output] lacks the line '$header'"
     }
     ::lavik::say "wrote [relative $output]"
@@ -422,6 +533,8 @@ proc ::lavik::generate::netlist {record} {
     foreach cell [::lavik::topology::cells] {
         netlist_one [file join $folder $cell.sch] $cell.spice [::lavik::topology::ports $cell]
     }
+    set block [dict get $record cell]
+    netlist_one [file join $folder $block.sch] $block.spice [::lavik::topology::block_ports $record]
     foreach name $benches {
         netlist_one [file join $folder $name.sch] $name.spice
     }

@@ -11,7 +11,8 @@ namespace eval ::lavik {
                                    device tables and the Pelgrom fit into build/tables
   lookup DEVICE CORNER TEMP -l UM -vds V -vsb V (-vgs V | -gmid 1/V | -idw uA/um)
                                    one point of the device tables
-  plot                             gm/ID against ID/W at tt into build/plots}
+  plot                             gm/ID against ID/W at tt into build/plots
+  settle [--spec FILE | --band V] [FOLDER]  figures of a settle bench run folder, by default $SIGNOFF_DIR}
 }
 
 proc ::lavik::say {text} {
@@ -97,6 +98,9 @@ proc ::lavik::main {arguments} {
                 error $usage
             }
             plot::run
+        }
+        settle {
+            settle::run $arguments
         }
         default {
             error $usage

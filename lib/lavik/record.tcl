@@ -2,7 +2,8 @@ namespace eval ::lavik::record {
     variable scalars {cell bits unit_current}
     variable devices {
         source cascode switch driver_n driver_p inverter_n inverter_p
-        mirror mirror_p vcas_diode vlow_diode
+        mirror mirror_p vcas_diode vlow_reference vlow_follower vlow_sink
+        vlow_cap vcas_cap vbn_cap
     }
     variable models {sg13_lv_nmos sg13_lv_pmos}
 }

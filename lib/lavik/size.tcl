@@ -8,6 +8,8 @@ namespace eval ::lavik::size {
     variable reference_units 4
     variable zu_inl 0.05
     variable settle_share 0.7
+    variable settle_knee 0.05
+    variable near_miss 0.01
     variable longest 10
     variable widest 10
     variable grid 0.01
@@ -23,10 +25,24 @@ namespace eval ::lavik::size {
     variable driver_finger_widths {0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1}
     variable source_gmids {3.5 4 4.5 5 5.5 6 6.5 7 8 9 10 12 14}
 
-    # bias devices that the bias-line step will size; kept at their first-cut sizes
+    # bias lines
+    variable vlow_overdrive 0.15
+    variable vlow_step_limit 0.02
+    variable vbn_step_limit 0.0005
+    variable sink_room 0.05
+    variable vlow_reference_lengths {1 1.5 2 3 4 5 6 8 10}
+    variable vlow_sink_widths {2.5 5 10 20 40}
+    variable cap_fingers_most 200
+
+    # bias devices of fixed size, and the first finger of each sized one
     variable fixed {
-        mirror_p   {sg13_lv_pmos 2 2 1}
-        vlow_diode {sg13_lv_nmos 1 1 1}
+        mirror_p       {sg13_lv_pmos 2 2 1}
+        vlow_reference {sg13_lv_nmos 1 10 1}
+        vlow_follower  {sg13_lv_nmos 4 0.5 1}
+        vlow_sink      {sg13_lv_nmos 2.5 0.13 1}
+        vlow_cap       {sg13_lv_pmos 10 10 1}
+        vcas_cap       {sg13_lv_nmos 10 10 1}
+        vbn_cap        {sg13_lv_nmos 10 10 1}
     }
 
     variable cache
@@ -187,7 +203,8 @@ proc ::lavik::size::stack {spec corner design} {
         set nref $next
     }
     return [dict create switch $switch diode $diode source $source cascode $cascode reference $reference \
-        vx $vx vcas $vcas ns $ns nref $nref vbn $vbn vout [dict get $switch vout]]
+        vx $vx vcas $vcas ns $ns nref $nref vbn $vbn vout [dict get $switch vout] \
+        corner $corner shape [dict get $design source]]
 }
 
 # margins in V: source VDS over vdsat, each cascode VDS over vdsat plus the headroom rule
@@ -394,12 +411,51 @@ proc ::lavik::size::zu_required {spec} {
     return [expr {$elements ** 2 * [dict get $spec load_resistance] / (4 * $zu_inl)}]
 }
 
+# the devices of a series source from the bottom up, each drain found by bisection at the
+# current of the stack and the gate at VBN; the top device takes the rest up to NS
+proc ::lavik::size::series_points {spec stack {current {}}} {
+    variable nmos
+    set shape [dict get $stack shape]
+    set corner [dict get $stack corner]
+    lassign [composition $shape] parallel series
+    set length [expr {[dict get $shape l] / $series}]
+    if {$current eq ""} {
+        set current [unit_current $spec]
+    }
+    set density [expr {$current / [dict get $shape w]}]
+    set vbn [dict get $stack vbn]
+    set ns [dict get $stack ns]
+    set points {}
+    set below 0.0
+    for {set index 1} {$index < $series} {incr index} {
+        lassign [list 0.05 [expr {$ns - $below}]] low high
+        for {set step 0} {$step < 30} {incr step} {
+            set vds [expr {0.5 * ($low + $high)}]
+            set point [look $nmos $corner -l $length -vds $vds -vsb [clamp $below 0 1.1] -vgs [expr {$vbn - $below}]]
+            if {[dict get $point idw] > $density} {
+                set high $vds
+            } else {
+                set low $vds
+            }
+        }
+        lappend points $point
+        set below [expr {$below + $vds}]
+    }
+    lappend points [look $nmos $corner -l $length -vds [clamp [expr {$ns - $below}] 0.05 1.32] \
+        -vsb [clamp $below 0 1.1] -vgs [expr {$vbn - $below}]]
+    return $points
+}
+
 # r = r_below + (1 + (gm + gmb) r_below) / gds, device by device from the source up
 proc ::lavik::size::zu {spec stack} {
     set current [expr {[unit_current $spec] * 1e-6}]
+    set points [list [dict get $stack source]]
+    if {[dict exists $stack shape] && [lindex [composition [dict get $stack shape]] 1] > 1} {
+        set points [series_points $spec $stack]
+    }
+    lappend points [dict get $stack cascode] [dict get $stack switch]
     set resistance 0.0
-    foreach part {source cascode switch} {
-        set point [dict get $stack $part]
+    foreach point $points {
         set gm [expr {([dict get $point gmid] + [dict get $point gmbid]) * $current}]
         set gds [expr {[dict get $point gdsid] * $current}]
         set resistance [expr {$resistance + (1 + $gm * $resistance) / $gds}]
@@ -491,18 +547,226 @@ proc ::lavik::size::lowest_gmid {spec coefficients switch cascode} {
 
 # step 7 and 8: driver and settling with stiff bias lines
 
-proc ::lavik::size::vlow_at {spec corner design} {
-    variable nmos
-    set diode [dict get $design vlow_diode]
-    set vgs 0.45
-    for {set step 0} {$step < 40} {incr step} {
-        set point [at_current $nmos $corner $diode [unit_current $spec] $vgs 0]
-        if {abs([dict get $point vgs] - $vgs) < 1e-5} {
-            return [dict get $point vgs]
+# VLOW: a flipped follower; MLF, fed with Iu from MP3 into VLA, holds VLOW at VLG - VGS,f,
+# and MLS, its gate on VLA, sinks whatever the drivers push into VLOW
+proc ::lavik::size::diode_vgs {device corner shape current} {
+    set vgs 0.5
+    for {set step 0} {$step < 60} {incr step} {
+        set point [at_current $device $corner $shape $current $vgs 0]
+        if {abs([dict get $point vgs] - $vgs) < 1e-6} {
+            return $point
         }
-        set vgs [dict get $point vgs]
+        set vgs [expr {0.5 * ($vgs + [dict get $point vgs])}]
     }
-    fail "VLOW does not converge at [dict get $corner name]"
+    fail "a diode of [dict get $shape w]/[dict get $shape l] um does not converge at [dict get $corner name]"
+}
+
+proc ::lavik::size::vlow_at {spec corner design {sunk 0.0}} {
+    variable nmos
+    variable pmos
+    set current [unit_current $spec]
+    set vdd [dict get $corner vdd]
+    set reference [diode_vgs $nmos $corner [dict get $design vlow_reference] $current]
+    set vlg [dict get $reference vgs]
+    set mirror [dict get $design mirror_p]
+    set vsg [dict get [diode_vgs $pmos $corner $mirror $current] vgs]
+
+    set vla 0.5
+    set vlow 0.3
+    for {set step 0} {$step < 80} {incr step} {
+        set source [look $pmos $corner -l [dict get $mirror l] -vds [clamp [expr {$vdd - $vla}] 0.05 1.32] -vsb 0 -vgs $vsg]
+        set bias [expr {[dict get $source idw] * [dict get $mirror w]}]
+        set follower [at_current $nmos $corner [dict get $design vlow_follower] $bias [expr {$vla - $vlow}] [clamp $vlow 0 1.1]]
+        set next_vlow [expr {$vlg - [dict get $follower vgs]}]
+        # a sink too narrow for the current runs off the tables, where its gate would pass VDD
+        if {[catch {at_current $nmos $corner [dict get $design vlow_sink] [expr {$bias + $sunk}] [clamp $next_vlow 0.05 1.32] 0} sink]} {
+            return [dict create vlow $next_vlow vla $vdd vlg $vlg bias $bias vsg $vsg room -1.0]
+        }
+        set next_vla [dict get $sink vgs]
+        if {abs($next_vlow - $vlow) < 1e-6 && abs($next_vla - $vla) < 1e-6} {
+            break
+        }
+        set vlow [expr {0.5 * ($vlow + $next_vlow)}]
+        set vla [expr {0.5 * ($vla + $next_vla)}]
+    }
+    if {abs($next_vlow - $vlow) >= 1e-5} {
+        fail "VLOW does not converge at [dict get $corner name]"
+    }
+    return [dict create vlow $next_vlow vla $next_vla vlg $vlg bias $bias vsg $vsg \
+        room [expr {$vdd - $vsg - $next_vla + [dict get $source vth]}]]
+}
+
+# capacitance in fF of one finger of a capacitor device at its gate voltage
+proc ::lavik::size::cap_finger {device corner shape vgs} {
+    set point [look $device $corner -l [dict get $shape l] -vds 0.05 -vsb 0 -vgs [clamp $vgs 0.05 1.32]]
+    return [expr {[dict get $point cggw] * [dict get $shape w] / [dict get $shape ng]}]
+}
+
+# capacitances in fF, charges in fC, currents in uA and voltages in V
+proc ::lavik::size::bias_lines_at {spec corner design} {
+    variable nmos
+    variable pmos
+    variable driver_length
+    set elements [expr {2 ** [dict get $spec resolution] - 1}]
+    set vdd [dict get $corner vdd]
+    set quiet [vlow_at $spec $corner $design]
+    set vlow [dict get $quiet vlow]
+    set swing [expr {$vdd - $vlow}]
+
+    # the off-going gate: switch gate and the drains of both drivers
+    set stack [stack $spec $corner $design]
+    set switch [dict get $stack switch]
+    set switch_width [dict get $design switch w]
+    set pull_n [dict get $design driver_n]
+    set pull_p [dict get $design driver_p]
+    set sink_point [look $nmos $corner -l [dict get $pull_n l] -vds [clamp [expr {0.5 * $swing}] 0.05 1.32] -vsb [clamp $vlow 0 1.1] -vgs $swing]
+    set source_point [look $pmos $corner -l [dict get $pull_p l] -vds [clamp [expr {0.5 * $swing}] 0.05 1.32] -vsb 0 -vgs $vdd]
+    set node [expr {[dict get $switch cggw] * $switch_width + [dict get $sink_point cddw] * [dict get $pull_n w]
+        + [dict get $source_point cddw] * [dict get $pull_p w]}]
+    set charge [expr {$node * $swing}]
+    set average [expr {$elements * $charge * [dict get $spec sample_rate] * 1e-3}]
+
+    set busy [vlow_at $spec $corner $design $average]
+    set drift [expr {[dict get $busy vlow] - $vlow}]
+    set cap [dict get $design vlow_cap]
+    set vlow_cap [expr {[cap_finger $pmos $corner $cap $swing] * [dict get $cap ng]}]
+    set vlow_step [expr {$elements * $charge / $vlow_cap}]
+    set highest [expr {$vlow + $vlow_step + $drift}]
+    set driver [look $nmos $corner -l $driver_length -vds 0.05 -vsb [clamp $highest 0 1.1] -vgs [expr {$vdd - $highest}]]
+    set overdrive [expr {$vdd - $highest - [dict get $driver vth]}]
+
+    # VX jumps by the gate swing through the on switch's gate-source capacitance, VCAS takes the
+    # cascodes' gate-drain charge, and VBN follows VCAS through MRC divided by the reference's gain
+    set cascode [dict get $stack cascode]
+    set cascode_width [dict get $design cascode w]
+    set gate_source [expr {([dict get $switch cggw] - [dict get $switch cgdw]) * $switch_width}]
+    set cx [expr {[dict get $cascode cddw] * $cascode_width + $gate_source
+        + 2 * [dict get $switch cddw] * $switch_width}]
+    set vx_step [expr {$gate_source * $swing / $cx}]
+    set vcas [dict get $stack vcas]
+    set vcas_line [expr {$elements * [dict get $cascode cggw] * $cascode_width
+        + [cap_finger $nmos $corner [dict get $design vcas_cap] $vcas] * [dict get $design vcas_cap ng]}]
+    set vcas_step [expr {$elements * [dict get $cascode cgdw] * $cascode_width * $vx_step / $vcas_line}]
+    set reference_gain [reference_gain $spec $corner $design $stack]
+    set vbn_step [expr {$vcas_step / $reference_gain}]
+
+    return [dict create vlow $vlow vla [dict get $quiet vla] vlg [dict get $quiet vlg] room [dict get $quiet room] \
+        busy_vla [dict get $busy vla] busy_room [dict get $busy room] node $node charge $charge average $average \
+        drift $drift vlow_cap $vlow_cap vlow_step $vlow_step highest $highest vth [dict get $driver vth] \
+        overdrive $overdrive cx $cx vx_step $vx_step vcas_line $vcas_line vcas_step $vcas_step \
+        reference_gain $reference_gain vbn_step $vbn_step]
+}
+
+# the reference's current moves with NREF through its output conductance; referred to VBN that
+# is NREF divided by gm r of the reference, two strings of four devices of L/2 at Iu/2 each
+proc ::lavik::size::reference_gain {spec corner design stack} {
+    set source [dict get $design source]
+    lassign [composition $source] parallel series
+    set string [dict create w [dict get $source w] l [expr {2 * [dict get $source l]}] ng [dict get $source ng] \
+        series [expr {2 * $series}]]
+    set half [expr {0.5 * [unit_current $spec]}]
+    set reference [dict create shape $string corner $corner vbn [dict get $stack vbn] ns [dict get $stack nref]]
+    set resistance 0.0
+    foreach point [series_points $spec $reference $half] {
+        set gm [expr {([dict get $point gmid] + [dict get $point gmbid]) * $half * 1e-6}]
+        set gds [expr {[dict get $point gdsid] * $half * 1e-6}]
+        set resistance [expr {$resistance + (1 + $gm * $resistance) / $gds}]
+    }
+    set gmid [dict get [at_current $::lavik::size::nmos $corner $string $half [dict get $stack nref] 0] gmid]
+    return [expr {0.5 * $resistance * $gmid * [unit_current $spec] * 1e-6}]
+}
+
+proc ::lavik::size::bias_lines {spec design} {
+    set found {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set found $name [bias_lines_at $spec [corner_named $spec $name] $design]
+    }
+    return $found
+}
+
+# rules of the bias lines that a design breaks, each with its corner and figure
+proc ::lavik::size::bias_faults {spec lines} {
+    variable vlow_overdrive
+    variable vlow_step_limit
+    variable vbn_step_limit
+    variable sink_room
+    set faults {}
+    dict for {name line} $lines {
+        dict with line {}
+        if {$overdrive < $vlow_overdrive} {
+            lappend faults [format "VLOW overdrive rule at %s: the driver NMOS keeps %.1f mV over its threshold with VLOW at %.3f V, at least %.0f mV" \
+                $name [expr {1000 * $overdrive}] $highest [expr {1000 * $vlow_overdrive}]]
+        }
+        if {$busy_room < $sink_room} {
+            lappend faults [format "VLOW sink rule at %s: sinking %.1f uA puts VLA %.1f mV under the MP3 saturation edge, at least %.0f mV" \
+                $name $average [expr {1000 * $busy_room}] [expr {1000 * $sink_room}]]
+        }
+        if {$vlow_step > $vlow_step_limit} {
+            lappend faults [format "VLOW step budget at %s: %.1f mV per full-scale step, at most %.0f mV" \
+                $name [expr {1000 * $vlow_step}] [expr {1000 * $vlow_step_limit}]]
+        }
+        if {$vbn_step > $vbn_step_limit} {
+            lappend faults [format "VBN step budget at %s: %.3f mV per full-scale step, at most %.1f mV" \
+                $name [expr {1000 * $vbn_step}] [expr {1000 * $vbn_step_limit}]]
+        }
+    }
+    return $faults
+}
+
+proc ::lavik::size::with_fingers {shape fingers} {
+    set width [expr {[dict get $shape w] / [dict get $shape ng]}]
+    return [shape [expr {$width * $fingers}] [dict get $shape l] $fingers]
+}
+
+# step 8: the sink, then the capacitors for their budgets, then the highest VLOW that keeps the
+# overdrive rule, from the longest reference diode down
+proc ::lavik::size::size_bias_lines {spec design} {
+    variable vlow_reference_lengths
+    variable vlow_sink_widths
+    variable vlow_step_limit
+    variable vbn_step_limit
+    variable sink_room
+    variable cap_fingers_most
+    set last {}
+    foreach length [lsort -real -decreasing $vlow_reference_lengths] {
+        dict set design vlow_reference l $length
+        foreach width $vlow_sink_widths {
+            dict set design vlow_sink [shape $width 0.13 [expr {max(1, int(round($width / 2.5)))}]]
+            if {[catch {bias_lines $spec $design} lines]} {
+                set lines {}
+                break
+            }
+            set room [lindex [worst [dict map {name line} $lines {dict get $line busy_room}] min] 1]
+            if {$room >= $sink_room} {
+                break
+            }
+        }
+        # a reference diode whose current density leaves the tables is skipped
+        if {$lines eq ""} {
+            continue
+        }
+        foreach {kind figure limit} [list vlow_cap vlow_step $vlow_step_limit vcas_cap vbn_step $vbn_step_limit] {
+            lassign [worst [dict map {name line} $lines {dict get $line $figure}] max] where step
+            if {$step > $limit} {
+                set fingers [expr {int(ceil([dict get $design $kind ng] * $step / $limit * 1.02))}]
+                if {$fingers > $cap_fingers_most} {
+                    fail [format "infeasible: %s needs %d fingers of 10/10 um for its budget at %s, at most %d" \
+                        $kind $fingers $where $cap_fingers_most]
+                }
+                dict set design $kind [with_fingers [dict get $design $kind] $fingers]
+                set lines [bias_lines $spec $design]
+            }
+        }
+        set last [list $design $lines]
+        if {[bias_faults $spec $lines] eq ""} {
+            return [list $design $lines]
+        }
+    }
+    if {$last eq ""} {
+        fail "infeasible: no VLOW reference diode of the candidates stays inside the tables"
+    }
+    lassign $last design lines
+    fail "infeasible: [lindex [bias_faults $spec $lines] 0], with the shortest VLOW reference diode"
 }
 
 # current in uA of a device at a bias, from the tables
@@ -521,16 +785,22 @@ proc ::lavik::size::settling {spec corner design {scale 1.0}} {
     set vdd [dict get $corner vdd]
     set current [unit_current $spec]
 
-    set switch [switch_point $spec $corner [dict get $design switch]]
+    # the on switch, a common-gate stage of gain A = (gm + gmb) / gds, shows the capacitance of
+    # VX at its drain divided by A
+    set stack [stack $spec $corner $design]
+    set switch [dict get $stack switch]
+    set cascode [dict get $stack cascode]
     set width [dict get $design switch w]
     set gate_drain [expr {[dict get $switch cgdw] * $width}]
     set drain [expr {[dict get $switch cddw] * $width}]
     set gate [expr {[dict get $switch cggw] * $width}]
-    set cdac [expr {$elements * $drain}]
+    set cx [expr {[dict get $cascode cddw] * [dict get $design cascode w] + ($gate - $gate_drain) + 2 * $drain}]
+    set gain [expr {([dict get $switch gmid] + [dict get $switch gmbid]) / [dict get $switch gdsid]}]
+    set cdac [expr {$elements * ($drain + $cx / $gain)}]
     set total [expr {[dict get $spec load_capacitance] + $cdac}]
     set tau [expr {$load * $total * 1e-6}]
 
-    set vlow [vlow_at $spec $corner $design]
+    set vlow [dict get [vlow_at $spec $corner $design] vlow]
     set swing [expr {$vdd - $vlow}]
     set kick [expr {$elements * $gate_drain * $swing / $total}]
     set step [expr {[dict get $spec full_scale_current] * 1e-6 * $load}]
@@ -570,7 +840,7 @@ proc ::lavik::size::settling {spec corner design {scale 1.0}} {
     set late_kick [expr {$gate_drain * $swing / $total}]
     set late_tail [expr {$tau * log(($current * 1e-6 * $load + $late_kick) / $band)}]
 
-    return [dict create tau $tau cdac $cdac total $total vlow $vlow swing $swing kick $kick \
+    return [dict create tau $tau cdac $cdac cx $cx gain $gain drain $drain total $total vlow $vlow swing $swing kick $kick \
         step $step band $band tail $tail gate $gate gate_drain $gate_drain sink $sink \
         fall $fall(nominal) rise $rise(nominal) db_fall $db_fall db_rise $db_rise \
         up [expr {$transfer_up + $tail}] down [expr {$transfer_down + $tail}] \
@@ -632,13 +902,17 @@ proc ::lavik::size::area {spec design} {
     }
     set row [expr {3.0 * $elements * $element}]
     set bias 0.0
-    foreach {kind count} {cascode 1 mirror 1 mirror_p 3 vcas_diode 1 vlow_diode 1} {
+    foreach {kind count} {cascode 1 mirror 1 mirror_p 4 vcas_diode 1 vlow_reference 1 vlow_follower 1 vlow_sink 1} {
         set bias [expr {$bias + $count * [footprint [dict get $design $kind]]}]
     }
-    set bias [expr {3.0 * $bias}]
+    set capacitors 0.0
+    foreach kind {vlow_cap vcas_cap vbn_cap} {
+        set capacitors [expr {$capacitors + [footprint [dict get $design $kind]]}]
+    }
+    set bias [expr {3.0 * $bias + 1.2 * $capacitors}]
     set core [expr {$sites * $site + $row + $bias}]
     set ring [expr {4 * sqrt($core) * 2.4 + 4 * 2.4 ** 2}]
-    return [dict create columns $columns rows $rows sites $sites site $site row $row bias $bias \
+    return [dict create columns $columns rows $rows sites $sites site $site row $row bias $bias capacitors $capacitors \
         core $core ring $ring total [expr {$core + $ring}]]
 }
 
@@ -651,6 +925,8 @@ proc ::lavik::size::design {spec coefficients} {
     variable cascode_lengths
     variable driver_finger_widths
     variable settle_share
+    variable settle_knee
+    variable near_miss
     variable fixed
     variable nmos
 
@@ -670,8 +946,12 @@ proc ::lavik::size::design {spec coefficients} {
             if {$best eq "" || [lindex [dict get $trial worst] 0] > [lindex [dict get $best worst] 0]} {
                 set best $trial
             }
+            # a longer cascode can mend a margin a few mV short, not a wide miss
             if {![dict get $trial feasible]} {
-                break
+                if {[lindex [dict get $trial worst] 0] < -$near_miss} {
+                    break
+                }
+                continue
             }
             set resistances {}
             dict for {name stack} [dict get $trial stacks] {
@@ -706,30 +986,51 @@ proc ::lavik::size::design {spec coefficients} {
         dict set design $kind [shape $w $l $ng]
     }
 
-    # smallest driver that keeps the settling within its share of the limit at the slowest corner
+    # bias lines first with the smallest driver, again once the driver is chosen
+    lassign [size_bias_lines $spec [with_driver $spec $design [lindex $driver_finger_widths 0]]] sized
+    foreach kind {vlow_reference vlow_sink vlow_cap vcas_cap} {
+        dict set design $kind [dict get $sized $kind]
+    }
+
+    # smallest driver that keeps the settling within its share of the limit at the slowest corner;
+    # where the load and VX set the settling and no driver reaches the share, the smallest driver
+    # within the knee of the fastest, and the report names the share as missed
     set target [expr {$settle_share * [dict get $spec settling_time]}]
-    set settles {}
+    set trials {}
     foreach width $driver_finger_widths {
         set trial [with_driver $spec $design $width]
         set trial_settles [settle_all $spec $trial]
-        lassign [slowest $trial_settles] where time
-        if {$time <= $target} {
-            set design $trial
-            set settles $trial_settles
+        lappend trials [list $width $trial $trial_settles [slowest $trial_settles]]
+    }
+    set fastest [lindex $trials end 3 1]
+    set chosen_driver {}
+    foreach limit [list $target [expr {$fastest + $settle_knee}]] {
+        foreach entry $trials {
+            if {[lindex $entry 3 1] <= $limit} {
+                set chosen_driver $entry
+                break
+            }
+        }
+        if {$chosen_driver ne ""} {
             break
         }
     }
-    if {$settles eq ""} {
-        fail [format "infeasible: settling %.2f ns at %s with %g um driver fingers, at most %.2f ns (%.0f %% of %g ns)" \
-            $time $where $width $target [expr {100 * $settle_share}] [dict get $spec settling_time]]
+    lassign $chosen_driver width design settles slowest_settle
+    lassign $slowest_settle where time
+    if {$time > [dict get $spec settling_time]} {
+        fail [format "infeasible: settling %.2f ns at %s with %g um driver fingers, over the limit of %g ns" \
+            $time $where $width [dict get $spec settling_time]]
     }
+
+    lassign [size_bias_lines $spec $design] design lines
+    set settles [settle_all $spec $design]
 
     set area [area $spec $design]
     if {[dict get $area total] > [dict get $spec area]} {
         fail [format "infeasible: area %.0f um2 over the limit of %.0f um2" [dict get $area total] [dict get $spec area]]
     }
 
-    set result [dict create spec $spec design $design chosen $chosen settles $settles area $area \
+    set result [dict create spec $spec design $design chosen $chosen settles $settles lines $lines area $area \
         target $target required $required coefficients $coefficients]
     set linearity [linearity $result]
     foreach row {inl dnl} {
@@ -842,12 +1143,40 @@ proc ::lavik::size::report {result} {
     line ""
     line "7 driver, smallest finger of eight with settling <= %.0f %% of %g ns = %.2f ns at the slowest corner" \
         [expr {100 * $settle_share}] [dict get $spec settling_time] [dict get $result target]
+    lassign [slowest [dict get $result settles]] where time
+    if {$time > [dict get $result target]} {
+        line "  no driver reaches %.2f ns: the load and VX set the settling; the smallest within %.2f ns of the fastest is taken" \
+            [dict get $result target] $::lavik::size::settle_knee
+        line "  plan target missed: %.3f ns at %s" $time $where
+    }
     foreach kind {driver_n driver_p inverter_n inverter_p} {
         line "  %-10s [shape_text [dict get $design $kind]]" $kind
     }
     line ""
-    line "8 settling with stiff bias lines, VLOW from the VLOW diode at Iu"
+    set bias [dict get $result lines]
+    line "8 bias lines, per full-scale step and at %g MS/s with every element toggling" [dict get $spec sample_rate]
+    line "  VLOW from a flipped follower: VLOW = VLG - VGS,f(Iu, VSB = VLOW), MLS sinking Iu + N Q f"
+    line "  reference [shape_text [dict get $design vlow_reference]], follower [shape_text [dict get $design vlow_follower]]"
+    line "  sink [shape_text [dict get $design vlow_sink]]"
+    foreach kind {vlow_cap vcas_cap vbn_cap} {
+        line "  %-8s [shape_text [dict get $design $kind]]" $kind
+    }
+    line "  Q = C_gate,off (VDD - VLOW); step = N Q / C_VLOW; drift = VLOW(Iu + N Q f) - VLOW(Iu)"
+    line "  overdrive = VDD - VLOW,max - Vth(VSB = VLOW,max), VLOW,max = VLOW + step + drift, at least %.0f mV" [expr {1000 * $::lavik::size::vlow_overdrive}]
+    line "  VCAS step = N C_gd,c dVX / C_VCAS, dVX = C_gs,sw (VDD - VLOW) / C_X; VBN step = VCAS step / (gm r) of the reference"
+    line "  %-8s %6s %6s %6s %7s %7s %7s %7s %7s %9s %7s %8s %8s" corner VLG VLOW VLA "Q fC" "N Q f" drift C_VLOW step overdrive dVX "VCAS" "VBN"
+    dict for {name entry} $bias {
+        line "  %-8s %6.3f %6.3f %6.3f %7.2f %4.1f uA %4.1f mV %4.1f pF %4.1f mV %6.1f mV %4.1f mV %5.2f mV %5.3f mV" $name \
+            [dict get $entry vlg] [dict get $entry vlow] [dict get $entry vla] [dict get $entry charge] [dict get $entry average] \
+            [expr {1000 * [dict get $entry drift]}] [expr {[dict get $entry vlow_cap] / 1000}] [expr {1000 * [dict get $entry vlow_step]}] \
+            [expr {1000 * [dict get $entry overdrive]}] [expr {1000 * [dict get $entry vx_step]}] \
+            [expr {1000 * [dict get $entry vcas_step]}] [expr {1000 * [dict get $entry vbn_step]}]
+    }
+    line "  the VCAS and VBN steps are charge estimates; the settle bench prints the simulated ones"
+    line ""
+    line "8 settling, VLOW at its quiet level"
     line "  t = t_gate + RL (CL + C_DAC) ln((IFS RL + V_kick) / (0.5 LSB RL)), V_kick = N C_gd,sw (VDD - VLOW) / (CL + C_DAC)"
+    line "  C_DAC = N (C_dd,sw + C_X / A_sw), C_X = C_dd,c + C_gs,sw + 2 C_dd,sw at VX, A_sw = (gm + gmb) / gds of the on switch"
     line "  t_gate = C_gate (VDD - VLOW) / 2 / I_driver, the off-going gate to mid-swing; down waits for DB"
     line "  %-8s %6s %7s %7s %7s %8s %7s %7s %7s %7s %8s %8s" corner VLOW C_DAC tau V_kick I_drv t_gate up down "1/8 up" "1/8 down" ""
     dict for {name settle} [dict get $result settles] {
@@ -865,8 +1194,9 @@ proc ::lavik::size::report {result} {
         [dict get $area sites] [dict get $area site]
     line "  switch row %.0f um2, bias cell %.0f um2, guard ring %.0f um2" [dict get $area row] [dict get $area bias] [dict get $area ring]
     line "  block %.0f um2 (limit %.0f um2)" [dict get $area total] [dict get $spec area]
-    line "  quiescent current %.1f uA: full scale %g uA, reference %g uA and three bias branches of %g uA" \
-        [expr {[dict get $spec full_scale_current] + 4 * $current}] [dict get $spec full_scale_current] $current $current
+    line "  capacitors %.0f um2 of gate" [dict get $area capacitors]
+    line "  quiescent current %.1f uA: full scale %g uA, reference %g uA and four bias branches of %g uA" \
+        [expr {[dict get $spec full_scale_current] + 5 * $current}] [dict get $spec full_scale_current] $current $current
     line ""
     set linearity [dict get $result linearity]
     line "predictions"
@@ -893,11 +1223,11 @@ proc ::lavik::size::record {result origin} {
     set text "# generated by lavik size from $origin\n\n"
     append text "cell [dict get $spec cell]\nbits [dict get $spec resolution]\n"
     append text "unit_current [format %g [unit_current $spec]]\n\n"
-    foreach kind {source cascode switch driver_n driver_p inverter_n inverter_p mirror mirror_p vcas_diode vlow_diode} {
+    foreach kind $::lavik::record::devices {
         set shape [dict get $design $kind]
-        set model [expr {$kind in {driver_p inverter_p mirror_p} ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set model [expr {$kind in {driver_p inverter_p mirror_p vlow_cap} ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
         lassign [composition $shape] parallel series
-        set line [format "device %-11s %s w %-5g l %-5g ng %d" $kind $model [dict get $shape w] \
+        set line [format "device %-14s %s w %-5g l %-5g ng %d" $kind $model [dict get $shape w] \
             [expr {[dict get $shape l] / $series}] [dict get $shape ng]]
         if {$series > 1} {
             append line " series $series"

@@ -13,6 +13,7 @@ namespace eval ::lavik::spec {
         temperature_min      {{C 1}                -55 125}
         temperature_max      {{C 1}                -55 125}
         settling_time        {{ns 1 ps 1e-3}       0.1 1000}
+        sample_rate          {{MS/s 1 kS/s 1e-3}   0.001 10000}
         sigma_unit           {{% 1}                0.01 10}
         sigma_samples        {{samples 1}          10 1000}
         inl                  {{LSB 1}              0.01 10}

@@ -27,12 +27,40 @@ namespace eval ::lavik::topology {
                 MM   mirror     {NP IREF VSS VSS}
                 MP1  mirror_p   {NP NP VDD VDD}
                 MP2  mirror_p   {VCAS NP VDD VDD}
-                MP3  mirror_p   {VLOW NP VDD VDD}
+                MP3  mirror_p   {VLA NP VDD VDD}
+                MP4  mirror_p   {VLG NP VDD VDD}
                 MD   vcas_diode {VCAS VCAS VSS VSS}
-                ML   vlow_diode {VLOW VLOW VSS VSS}
+                MLG  vlow_reference {VLG VLG VSS VSS}
+                MLF  vlow_follower  {VLA VLG VLOW VSS}
+                MLS  vlow_sink      {VLOW VLA VSS VSS}
+                MCL  vlow_cap   {VDD VLOW VDD VDD}
+                MCC  vcas_cap   {VSS VCAS VSS VSS}
+                MCB  vbn_cap    {VSS IREF VSS VSS}
             }
         }
     }
+}
+
+# the block: the bias cell and one element a thermometer bit, element k on D[k]
+proc ::lavik::topology::elements {record} {
+    return [expr {2 ** [dict get $record bits] - 1}]
+}
+
+proc ::lavik::topology::block_ports {record} {
+    set ports {VDD VSS IREF}
+    for {set index 0} {$index < [elements $record]} {incr index} {
+        lappend ports D\[$index\]
+    }
+    return [list {*}$ports IOUTP IOUTN]
+}
+
+proc ::lavik::topology::block_instances {record} {
+    set found [list [list xbias dac6_bias {VDD VDD VSS VSS IREF IREF VCAS VCAS VLOW VLOW}]]
+    for {set index 0} {$index < [elements $record]} {incr index} {
+        lappend found [list x$index dac6_unit [list VDD VDD VSS VSS VBN IREF VCAS VCAS VLOW VLOW \
+            D D\[$index\] IOUTP IOUTP IOUTN IOUTN]]
+    }
+    return $found
 }
 
 proc ::lavik::topology::cells {} {
