@@ -65,7 +65,10 @@ PLANS = {
         (['MR1A', 'MR1B'], False),
         (['MR2A', 'MR2B'], True),
         (['MM', 'MD'], False),
-        (['MRC', 'ML', 'MP1', 'MP2', 'MP3'], True),
+        (['MRC', 'MP1', 'MP2', 'MP3', 'MP4'], True),
+        (['MLG', 'MLF', 'MLS'], False),
+        (['MCL'], True),
+        (['MCC', 'MCB'], True),
     ],
 }
 
@@ -192,7 +195,12 @@ def build_device(layout, top_name, device, proxies):
     if len(columns) != fingers + 1 or len(gates) != fingers:
         raise LayoutError(f"device {device['name']}: the pcell drew {len(gates)} gates and "
                           f"{len(columns)} contact rows for ng = {fingers}")
-    sources, drains = columns[0::2], columns[1::2]
+    drain_net, gate_net, source_net, bulk_net = device['terminals']
+    # a mos capacitor has its drain on its source net, so one bar takes every column
+    if drain_net == source_net:
+        sources, drains = columns, []
+    else:
+        sources, drains = columns[0::2], columns[1::2]
     bottom = min(column.bottom for column in columns)
     top = max(column.top for column in columns)
     metal1, poly, contact = (layer(layout, pair) for pair in (METAL1, GATPOLY, CONT))
@@ -200,17 +208,19 @@ def build_device(layout, top_name, device, proxies):
     # source and drain bars
     source_bar = pya.Box(sources[0].left - BAR_OVERHANG, bottom - SPACE - BAR,
                          sources[-1].right + BAR_OVERHANG, bottom - SPACE)
-    drain_bar = pya.Box(drains[0].left - BAR_OVERHANG, top + SPACE,
-                        drains[-1].right + BAR_OVERHANG, top + SPACE + BAR)
     cell.shapes(metal1).insert(source_bar)
-    cell.shapes(metal1).insert(drain_bar)
     for column in sources:
         cell.shapes(metal1).insert(pya.Box(column.left, source_bar.bottom, column.right, column.bottom))
-    for column in drains:
-        cell.shapes(metal1).insert(pya.Box(column.left, column.top, column.right, drain_bar.top))
+    gate_bottom = top + SPACE
+    if drains:
+        drain_bar = pya.Box(drains[0].left - BAR_OVERHANG, top + SPACE,
+                            drains[-1].right + BAR_OVERHANG, top + SPACE + BAR)
+        cell.shapes(metal1).insert(drain_bar)
+        for column in drains:
+            cell.shapes(metal1).insert(pya.Box(column.left, column.top, column.right, drain_bar.top))
+        gate_bottom = drain_bar.top + SPACE
 
-    # gate strap above the drain bar
-    gate_bottom = drain_bar.top + SPACE
+    # gate strap above the drains
     contact_bottom = gate_bottom + METAL_END
     strap_left, strap_right = gates[0].left, gates[-1].right
     least = CONTACT + 2 * POLY_ENCLOSURE
@@ -236,19 +246,31 @@ def build_device(layout, top_name, device, proxies):
         gate_bar = pya.Box(left, gate_bar.bottom, left + LEAST_BAR, gate_bar.top)
     cell.shapes(metal1).insert(gate_bar)
 
-    drain_net, gate_net, source_net, bulk_net = device['terminals']
-    pins = [
-        pin(gate_net, 'M1', gate_bar, list(range(gate_bar.left + HALF, gate_bar.right - HALF + 1, 10))),
-        pin(drain_net, 'M3', drain_bar, [column.center().x for column in drains]),
-        pin(source_net, 'M3', source_bar, [column.center().x for column in sources]),
-    ]
+    pins = [pin(gate_net, 'M1', gate_bar, list(range(gate_bar.left + HALF, gate_bar.right - HALF + 1, 10)))]
+    if drains:
+        pins.append(pin(drain_net, 'M3', drain_bar, [column.center().x for column in drains]))
+    pins.append(pin(source_net, 'M3', source_bar, [column.center().x for column in sources]))
+
+    # nwell tie along the source bar of a pmos too long for taps at its ends
+    tie = kind == 'pmos' and source_net == bulk_net and source_bar.width() > TAP_REACH
+    if tie:
+        add_tie(layout, cell, f"{top_name}_{device['name']}_tie", source_bar, proxies)
+
     extent = cell.bbox()
     for item in pins[1:]:
         for x in item['candidates']:
             extent += pad_box(x, item['start'])
     activ = pya.Region(cell.shapes(layer(layout, ACTIV))).bbox()
     return {'name': device['name'], 'cell': cell, 'shift': 0, 'extent': extent, 'activ': activ,
-            'pins': pins, 'pmos': kind == 'pmos', 'bulk': bulk_net}
+            'pins': pins, 'pmos': kind == 'pmos', 'bulk': bulk_net, 'tie': tie}
+
+
+def add_tie(layout, cell, name, bar, proxies):
+    tap = static_cell(layout, name, 'ntap1', {'w': um_string(bar.width() / 1000), 'l': TAP_SIZE}, proxies)
+    metal = boxes(tap, layout, METAL1)[0]
+    # the tap's metal overlaps the bar by METAL_END only, which keeps its n+ active clear of the pmos's psd
+    y = bar.bottom + METAL_END - metal.top
+    cell.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(bar.left, y)))
 
 
 def pin(net, metal, bar, candidates):
@@ -271,7 +293,7 @@ def build_tap(layout, name, net, macros, proxies):
     extent = body.moved(0, shift) + pya.Box(body.left, reference['extent'].bottom, body.right, reference['extent'].top)
     candidates = list(range(metal.left + HALF, metal.right - HALF + 1, 10))
     return {'name': name, 'cell': cell, 'shift': shift, 'extent': extent, 'pmos': True, 'bulk': net,
-            'pins': [pin(net, 'M1', metal, candidates)]}
+            'tie': True, 'pins': [pin(net, 'M1', metal, candidates)]}
 
 
 # floorplan
@@ -322,6 +344,12 @@ def with_taps(layout, name, macros, proxies):
         raise LayoutError(f"pmos bulks differ in one row ({', '.join(sorted(bulks))})")
     net = bulks.pop()
 
+    # a device with its own tie needs no tap
+    tied = [macro for macro in pmos if macro['tie']]
+    pmos = [macro for macro in pmos if not macro['tie']]
+    if not pmos:
+        return nmos + tied
+
     # a tap closes every stretch of pmos, so that no p+ active lies beyond LU.a of one
     stretches, run = [[]], 0
     for macro in pmos:
@@ -339,7 +367,7 @@ def with_taps(layout, name, macros, proxies):
             if macro is None:
                 macro = build_tap(layout, f'{name}_{sum(map(is_tap, result))}', net, pmos, proxies)
             result.append(macro)
-    return result
+    return result + tied
 
 
 def place_row_x(row):
@@ -354,8 +382,8 @@ def place_row_x(row):
 
 
 def gap(left, right):
-    # the buried layer under a tap keeps NBL.e from nmos active
-    if (is_tap(left) or is_tap(right)) and not (left['pmos'] and right['pmos']):
+    # the buried layer under a tap or tie keeps NBL.e from nmos active
+    if (left['tie'] or right['tie']) and not (left['pmos'] and right['pmos']):
         return TAP_CHANNEL
     return DEVICE_GAP
 
@@ -523,7 +551,7 @@ def build_cell(layout, cell_name, body):
         layouts[channel] = assign_tracks(chosen, extra)
 
     # vertical stack
-    tapped = [any(is_tap(macro) for macro in row['macros']) for row in rows]
+    tapped = [any(macro['tie'] for macro in row['macros']) for row in rows]
     y, channel_y = 0, {}
     for number in range(len(rows) + 1):
         levels = layouts.get(number, (None, None, 0))[2]
