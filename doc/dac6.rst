@@ -1,7 +1,34 @@
 dac6
 ====
 
-dac6 is the feedback DAC of a second-order delta-sigma modulator: 63 identical unary elements, each sinking 4 uA, steered by the thermometer bits D[62:0] to IOUTP or IOUTN. Both outputs are loaded to VDD. This release holds the element (dac6_unit) and the bias cell (dac6_bias), each drawn, matched in LVS and simulated after extraction at every corner. The array of 63 elements and the top cell come with the next slice.
+dac6 is the feedback DAC of a second-order delta-sigma modulator: 63 identical unary elements, each sinking 4 uA, steered by the thermometer bits D[62:0] to IOUTP or IOUTN. Both outputs are loaded to VDD. This release holds dac6 as a schematic (xschem/dac6.sch), 63 elements and the bias cell, whose settling and start-up are simulated at every corner. The element (dac6_unit) and the bias cell (dac6_bias) are each drawn, matched in LVS and simulated after extraction at every corner. The layout of the array and of dac6 itself comes with a later slice.
+
+Element k is driven by D[k]. The port order of the subcircuit is VDD VSS IREF D[0] to D[62] IOUTP IOUTN, as declared in the sign-off configuration.
+
+.. list-table:: dac6 ports, in subcircuit order
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.2 V, 1.08 V to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - IREF
+     - input
+     - 4 uA reference current, sourced from VDD into the block
+   * - D[0] to D[62]
+     - input
+     - thermometer element bits at CMOS levels, 1 steers the element to IOUTP
+   * - IOUTP
+     - output
+     - current output, sinks k x 4 uA at code k
+   * - IOUTN
+     - output
+     - complementary current output, sinks (63 - k) x 4 uA
 
 Element
 -------
@@ -44,7 +71,11 @@ Bias cell
 
 The bias cell takes the 4 uA reference current at IREF. The reference device is four unit sources, two in series and two in parallel (MR1A, MR1B, MR2A, MR2B), so it has the unit's W/L at four times its area and a quarter of its mismatch variance. It sits under a cascode (MRC) whose gate is VCAS and whose size is the element cascode's, so the reference drain (NREF) sits at the element source drain (NS). The source gates are tied to the cascode drain, so IREF is also the gate line of every element (VBN).
 
-VCAS comes from a second branch. The mirror device MM copies the reference current into the PMOS mirror MP1, MP2 and MP3, which feeds the diode MD (VCAS) and the diode ML (VLOW). MM has no cascode on purpose. At power-up VCAS is at 0 V, the reference cascode is off and IREF rises towards VDD, so MM turns fully on and pulls VCAS up. A copy cascoded from VCAS could instead hold the whole cell off (finding 8 of the design review).
+VCAS comes from a second branch. The mirror device MM copies the reference current into the PMOS mirror MP1 to MP4, which feeds the diode MD (VCAS) and the VLOW generator. MM has no cascode on purpose. At power-up VCAS is at 0 V, the reference cascode is off and IREF rises towards VDD, so MM turns fully on and pulls VCAS up. A copy cascoded from VCAS could instead hold the whole cell off (finding 8 of the design review).
+
+Each full-scale step pushes the gate charge of 63 switches into VLOW, because the off-going gates fall to VLOW through the driver NMOS. At 100 MS/s with every element toggling that is about 30 uA on average, and the driver NMOS has its source on VLOW, so that VLOW must stay low enough to leave it at least 150 mV of overdrive at VDD,min. An NMOS diode cannot sit low enough: at 0.3 V of gate voltage it carries about 0.6 nA/um at ss_cold. VLOW therefore comes from a flipped follower. MP4 feeds the long diode MLG, whose gate voltage VLG sets the level. MLF, fed with 4 uA by MP3 into its drain VLA, holds its source VLOW one VGS under VLG, and MLS, whose gate is VLA, sinks whatever current the drivers push into VLOW. When VLOW rises, MLF turns down, VLA rises and MLS sinks more, so VLOW stays within a few mV while the sink current grows tenfold. VLOW sits at 0.24 V at ss_cold and 0.35 V at ss_hot.
+
+Three MOS capacitors hold the lines during a step. MCL is a PMOS with its gate on VLOW and its drain, source and n-well on VDD, so that it stays inverted at every corner. MCC on VCAS and MCB on IREF are NMOS with drain, source and bulk on VSS. About nine tenths of the disturbance of VBN arrives from VCAS through the reference cascode (finding 12 of the design review), so MCC is sized for the 0.5 mV budget of VBN, and MCB is a single finger.
 
 .. list-table:: dac6_bias ports, in subcircuit order
    :header-rows: 1
@@ -68,10 +99,42 @@ VCAS comes from a second branch. The mirror device MM copies the reference curre
      - output
      - low level of the switch drivers
 
+.. list-table:: Bias-line devices of the sizing record
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - Size (W/L um, fingers)
+     - Role
+   * - MLG
+     - vlow_reference
+     - 1.2/10, 1
+     - sets VLG
+   * - MLF
+     - vlow_follower
+     - 4/0.5, 1
+     - holds VLOW one VGS under VLG
+   * - MLS
+     - vlow_sink
+     - 1/0.13, 1
+     - sinks the charge current of VLOW
+   * - MCL
+     - vlow_cap
+     - 150/10, 15
+     - 17.6 pF on VLOW at ss_cold
+   * - MCC
+     - vcas_cap
+     - 40/10, 4
+     - on VCAS, for the VBN budget
+   * - MCB
+     - vbn_cap
+     - 10/10, 1
+     - on IREF (VBN)
+
 Sizes
 -----
 
-Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. lavik size writes it from specs/dac6.spec (doc/sizing.rst). The source is two devices of 2.03/5.06 um in series, in strong inversion (gm/ID 5.5 at tt) so that its gate stays high enough for the reference cascode at ff_hot. The cascode (33.88/1 um) runs in weak inversion to keep its vdsat low, and the 2 um switch is the narrowest with which both cascodes keep their margins. In the bias cell each reference unit is such a pair of series devices, so the reference is four devices deep in each of its two branches.
+Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. lavik size writes it from specs/dac6.spec (doc/sizing.rst). The source is two devices of 2.03/5.06 um in series, in strong inversion (gm/ID 5.5 at tt) so that its gate stays high enough for the reference cascode at ff_hot. The cascode (33.88/1 um) runs in weak inversion to keep its vdsat low, and the 2 um switch is the narrowest with which both cascodes keep their margins. In the bias cell each reference unit is such a pair of series devices, so the reference is four devices deep in each of its two branches. The bias-line devices above are sized by step 8 of the sizing (doc/sizing.rst), which prints for every corner the charge of a step, the drift at 100 MS/s, the steps of the three lines and the driver's overdrive. The block draws 272 uA: full scale, the reference and four mirror branches of 4 uA.
 
 Headroom
 --------
@@ -81,7 +144,7 @@ The output is lowest at full scale and at the lowest supply (0.80 V). The source
 Benches
 -------
 
-The benches are xschem testbenches (xschem/unit_tb.sch and xschem/startup_tb.sch) netlisted to plain ngspice decks. Each feeds dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP.
+The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks. The unit and startup benches feed dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP. The settle and ramp benches hold the whole dac6. Every bench drives IREF with an ideal 4 uA from VDD and loads each output it does not hold with 1 kohm in parallel with 300 fF to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -95,6 +158,12 @@ The benches are xschem testbenches (xschem/unit_tb.sch and xschem/startup_tb.sch
    * - startup
      - VDD ramped from 0 V to its corner value in 10 us, reference current 4 uA x tanh((VDD - IREF) / 50 mV), which stops at VDD, both outputs loaded with 1 kohm and 300 fF to VDD
      - iunit_ua, the current through the IOUTP load 9 us after the ramp ends
+   * - settle
+     - every bit from 0 to 1 at 5 ns and back at 25 ns, 0.1 ns edges; a fine transient to 45 ns and two coarse ones that hold each code for 200 ns
+     - up_ns and down_ns, from the 50 % point of the data edge to the last time either output leaves 2 mV (0.5 LSB) around its own value 15 ns after the edge. up_gap_mv and down_gap_mv, how far that value lies from the one 200 ns after the edge. vlow_step_mv, vcas_step_mv and vbn_step_mv, the largest excursions of the three lines after either edge
+   * - ramp
+     - as startup, with every bit at VDD
+     - ifs_ua, the current through the IOUTP load 9 us after the ramp ends
 
 Limits
 ------
@@ -120,6 +189,10 @@ These rows of the project hold at all seven corners of the specification, after 
      - startup.iunit_ua
      - 3.88 to 4.12 uA
 
+The rows settle_up and settle_down (at most 5 ns) and startup_full_scale (226.8 to 277.2 uA) of the specification hold on the schematic of dac6 at all seven corners. Their extracted items wait for the layout of dac6.
+
+The settle bench's wave files are measured by ``lavik settle``, which the sign-off configuration runs after each run of the deck. The fine transient steps at most 50 ps with a relative tolerance of 1e-4. That step was chosen by an accuracy run (test settle_step_accuracy), which moved the settling at ss_hot by 2.5 ps up and 0.9 ps down at a step of 12.5 ps, against the 20 ps allowed.
+
 A rout_mohm of 20 Mohm bounds the single-ended INL from finite output resistance at 0.05 LSB. Meeting it at the lowest output voltage also shows that source, cascode and switch are saturated enough there.
 
 Layout
@@ -127,14 +200,14 @@ Layout
 
 layout/dac6_cells.py draws both cells in KLayout with the kit's SG13_dev PCells, from the sizes of the record. Devices stand in rows with their source bars below and drain bars above. Metal2 tracks run in the channels between the rows, gates reach them on Metal1, and Metal3 spines on the right join the nets of different channels. A p+ ring on Metal1 ties the substrate to VSS around each cell, and every PMOS row sits in one n-well with its own taps to VDD. Every port is labelled on its pin metal in the top cell, and the inner nets (NS and VX in dac6_unit, NREF in dac6_bias) carry plain labels, so that the benches can probe them after extraction.
 
-In dac6_unit the source, cascode and switches form the bottom row, with VX kept short, and the driver rows sit above them. In dac6_bias the four reference devices fill the bottom two rows, with the mirror, cascode and diodes above.
+In dac6_unit the source, cascode and switches form the bottom row, with VX kept short, and the driver rows sit above them. In dac6_bias the four reference devices fill the bottom two rows, with the mirror, the diode MD and the cascode and PMOS mirror rows above, then the VLOW follower row and the capacitors. Each capacitor is one multi-finger device with its drain and source on one bar. MCL is 15 fingers of 10 um, longer than the reach of a well tap, so a well-tie strip runs along its whole source bar.
 
 Results
 -------
 
-The figures below come from `signoff run signoff/dac6.toml` of this release with the record of lavik size, on netlists extracted from the layouts (build/signoff/dac6/spec/values.csv), and from the headroom tests of `make test`, which use the schematic netlists. drc, lvs and pex pass for both cells.
+The figures below come from ``signoff run signoff/dac6.toml`` of this release with the record of lavik size (build/signoff/dac6/spec/values.csv, and the post logs of the settle runs), and from the headroom tests of ``make test``, which use the schematic netlists. drc, lvs and pex pass for both drawn cells. The element rows are measured on netlists extracted from the layouts, and the rows of dac6 on its schematic.
 
-.. list-table:: Rows after extraction
+.. list-table:: Element rows after extraction
    :header-rows: 1
 
    * - Corner
@@ -143,40 +216,102 @@ The figures below come from `signoff run signoff/dac6.toml` of this release with
      - ref_match (mV)
      - startup_unit (uA)
    * - tt
-     - 3.994
-     - 341
+     - 3.993
+     - 340
      - -4.0
-     - 3.995
+     - 3.994
    * - ss_hot
      - 3.991
      - 239
      - 4.5
-     - 3.992
+     - 3.991
    * - ss_cold
      - 3.988
      - 649
      - 3.8
      - 3.988
    * - ff_hot
-     - 4.025
-     - 139
+     - 4.021
+     - 138
      - -11.4
-     - 4.027
+     - 4.023
    * - ff_cold
-     - 3.997
+     - 3.996
      - 393
      - -8.4
-     - 3.998
+     - 3.997
    * - sf_low
      - 3.989
      - 374
      - 2.0
-     - 3.990
+     - 3.989
    * - fs_low
-     - 3.994
+     - 3.993
      - 196
      - -1.5
-     - 3.995
+     - 3.994
+
+.. list-table:: dac6 on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - up_ns
+     - down_ns
+     - vlow_step_mv
+     - vcas_step_mv
+     - vbn_step_mv
+     - startup_full_scale (uA)
+   * - tt
+     - 3.010
+     - 2.989
+     - 16.3
+     - 5.6
+     - 0.19
+     - 251.3
+   * - ss_hot
+     - 3.320
+     - 3.294
+     - 14.3
+     - 6.6
+     - 0.23
+     - 251.3
+   * - ss_cold
+     - 2.988
+     - 2.936
+     - 15.7
+     - 6.9
+     - 0.13
+     - 251.2
+   * - ff_hot
+     - 3.145
+     - 3.125
+     - 17.2
+     - 4.3
+     - 0.29
+     - 251.9
+   * - ff_cold
+     - 2.868
+     - 2.856
+     - 18.5
+     - 5.0
+     - 0.21
+     - 251.3
+   * - sf_low
+     - 3.046
+     - 3.000
+     - 14.0
+     - 5.6
+     - 0.16
+     - 251.1
+   * - fs_low
+     - 3.094
+     - 3.058
+     - 15.2
+     - 5.8
+     - 0.30
+     - 251.1
+
+Every settled value lies within 0.08 mV of the value 200 ns after its edge, against 0.2 mV allowed. The VLOW steps stay inside their 20 mV budget and the VBN steps inside 0.5 mV. The settling is 3.32 ns at its slowest (ss_hot, up), inside the 3.5 ns that the plan keeps for the schematic.
 
 .. list-table:: Headroom margins with the output at 0.80 V (mV)
    :header-rows: 1
@@ -198,7 +333,7 @@ The figures below come from `signoff run signoff/dac6.toml` of this release with
      - 255.6
      - 27.5
 
-With the sized record the reference cascode keeps its margin at every corner. The element cascode is 44.7 mV short at ss_hot, where the sizing's tables predicted 2.6 mV over, and the source's top device is under its vdsat at ff_hot with the output forced to 0.80 V. These are the listed misses of tests/misses, and doc/sizing.rst gives the likely cause. The rows above hold in spite of them, because the reference and the element sit at the same drain voltage.
+With the sized record the reference cascode keeps its margin at every corner. The element cascode is 44.7 mV short at ss_hot, where the sizing's tables predicted 2.6 mV over, and the source's top device is under its vdsat at ff_hot with the output forced to 0.80 V. These are listed misses of tests/misses, and doc/sizing.rst gives the likely cause. The element rows hold in spite of them, because the reference and the element sit at the same drain voltage.
 
 .. list-table:: Cell sizes (signoff lvs)
    :header-rows: 1
@@ -208,6 +343,8 @@ With the sized record the reference cascode keeps its margin at every corner. Th
    * - dac6_unit
      - 515.3
    * - dac6_bias
-     - 810.4
+     - 9,869.9
 
-rout_mohm at tt was also computed by hand from gm, gmb and gds of source, cascode and switch at the bench's operating point on the schematic (test unit_bench_against_stack). Both give 230.0 Mohm. With the copy device of the bias cell cascoded from VCAS and made weaker than the VCAS diode, the startup bench reads 0.013 uA at tt (test startup_bench_sees_stuck_bias), so the bench does see a bias that stays off.
+dac6_bias is 161.8 um wide because MCL, at most 10 um a finger, sets the width of its row, and about half of the cell beside the narrower rows is empty. Sixty-three drawn elements would take 32,500 um2 on their own, beyond the 30,000 um2 of the area row, so the array layout must pack the sources and switch slices more densely than the element cell does.
+
+rout_mohm at tt was also computed by hand from gm, gmb and gds of source, cascode and switch at the bench's operating point on the schematic (test unit_bench_against_stack). Both give 340.2 Mohm. With the copy device of the bias cell cascoded from VCAS and made weaker than the VCAS diode, the startup bench reads 0.063 uA at tt (test startup_bench_sees_stuck_bias), so the bench does see a bias that stays off.

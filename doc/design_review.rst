@@ -26,7 +26,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - A driver at an eighth of its width cannot fail settling, because one late element leaves 1 LSB that re-enters the 2 mV band 0.31 ns after it switches. An eighth of a minimum driver is 19 nm wide and cannot be drawn.
      - serious
      - Every driver device has eight fingers of 0.15 um or more, so the fault keeps one legal finger. The sizing report predicts the settling with the faulted driver. The fault entry is written, and its miss listed if it survives.
-     - The sizing record (driver_n and driver_p at 8 x 0.15 um). The fault entry and the prediction come with the settle bench and lavik size (open).
+     - The sizing record (driver_n and driver_p at 8 fingers). The sizing report predicts the settling with one element's drivers at one finger of 0.15 um at every corner, equal to the nominal settling (3.16 to 3.83 ns), so the fault is expected to survive. The fault entry comes with the driver fault of the settle bench (open).
    * - 4
      - The CI time budget does not close: the static bench took 75 to 135 s a sample on a 506-device netlist, which with 3 x 40 rows, 120 fault samples and seven corners is 48 to 63 minutes on 8 cores.
      - serious
@@ -56,12 +56,12 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The shared VLOW line collapses under the gate charge of 63 switches. Sixty-three first-slice elements with the first-slice bias cell settled in 8.6 to 14.9 ns at the seven corners, against 5 ns. VLOW, sunk only by a 1/1 um diode at 4 uA, rose from 0.41 to 0.74 V at tt, and the off-going gates hung near 1.1 V. With VLOW held ideal the same bench settled in 3.1 to 3.5 ns.
      - serious
      - A VLOW branch sized to sink its charge, a PMOS capacitor on VLOW and NMOS capacitors on VCAS and VBN, all sized by the tool. The settle bench prints the excursions of the three lines.
-     - Settle rows on the schematic and after extraction at seven corners, with the excursions against the tool's estimates (open).
+     - The settle rows on the schematic at all seven corners in the signoff run (2.86 to 3.32 ns, VLOW steps of 14.0 to 18.5 mV), and tests size_predicts_vlow_step_mv_tt and size_predicts_vlow_step_mv_ff_hot, which hold the tool's VLOW step within 30 % of the settle bench. The extracted items wait for the layout of dac6 (open).
    * - 10
      - A VLOW capacitor sized for a 20 mV step still fails at ss_cold, because the driver NMOS has 23 mV of overdrive with its source at 0.47 V. An 18.3 pF capacitor gave 5.47 ns; 6,800 um2 gave 3.83 ns.
      - serious
      - VDD,min - VLOW,max - Vth(VSB) must be at least 150 mV at ss_cold, with the step and the drift counted in VLOW,max, so VLOW sits near 0.3 V there.
-     - The sizing report's overdrive at every corner and the settle rows at ss_cold (open).
+     - VLOW comes from a flipped follower that sits at 0.24 V at ss_cold, where a diode cannot go below about 0.45 V. lavik size applies the rule at every corner, with the step and the drift at 100 MS/s in VLOW,max, and prints the overdrive (190 mV at ss_hot, the tightest). Tests bias_refuses_higher_vlow and bias_refuses_narrower_sink refuse a design one step past the rule, and the settle rows hold at ss_cold on the schematic (2.99 ns up, 2.94 ns down).
    * - 11
      - At 100 MS/s VLOW pumps up and the DAC stops steering at ss_cold. Half the elements toggling every 10 ns push about 19 uA into VLOW, which drifted from 0.47 to 0.56 V within 100 ns, after which both switches of every element conducted.
      - serious
@@ -71,12 +71,12 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The VBN budget of 0.5 mV a step cannot be met by the charge into VBN, because 90 % of its disturbance comes through the reference cascode from VCAS. VBN moved 1.27 mV at ss_cold and 0.11 mV with VCAS held ideal, and a decoupling capacitor sized from the charge under-predicted VBN by 2.5 times.
      - moderate
      - The VCAS capacitor is sized for the VBN budget, or the reference cascode's gate is filtered from VCAS. The tool's estimates are printed beside the settle bench's excursions.
-     - vbn_step_mv against the estimate, and the settle rows (open).
+     - The VCAS capacitor is sized for the VBN budget through gm r of the reference, and test bias_refuses_smaller_vcas_cap refuses one finger fewer. The settle bench prints vbn_step_mv of 0.13 to 0.30 mV at the seven corners in the signoff run. The estimate reads 1.7 times the bench at tt and ff_hot, on the safe side, and those two tests are listed misses (tests/misses).
    * - 13
      - CI time does not close on 2 cores: 240 static samples at up to 26 s and 21 settle runs at 186 s of processor time are at least 165 core-minutes, 21 minutes on 8 cores and 83 on 2.
      - moderate
      - The L-halved fault is caught by a DNL row without mismatch at seven corners. The settle bench's time step is chosen by an accuracy run. Times are tabled for 8 and 2 cores, and no row, corner or sample is dropped.
-     - The CI time table and the CI run, for the steps built so far.
+     - The CI time table and the CI run, for the steps built so far. Test settle_step_accuracy chose the settle bench's step of 50 ps at a relative tolerance of 1e-4, which takes about 50 s a corner on one thread instead of 186 s of processor time at a fixed 5 ps step.
    * - 14
      - The plan's formula for one device's current error, sqrt(((gm/ID)^2 AVT^2 + AB^2) / (2 W L) + 2 (dW/W)^2 + 2 (dL/L)^2) / sqrt(2) with pair coefficients, halves the variance of the area terms. For the first-cut source at ff_cold with the fitted coefficients it gives 0.61 %, where one device of the 200-sample mirror Monte Carlo has 1.118 % / sqrt(2) = 0.79 %.
      - moderate

@@ -237,3 +237,21 @@ proc lumped_settle {corner {step 5e-12}} {
     }
     return $result
 }
+
+proc dac6_spec {} {
+    set spec [lavik::spec::load [file join $::harness::root specs dac6.spec]]
+    dict for {name corner} [dict get $spec corners] {
+        dict set spec corners $name name $name
+    }
+    return $spec
+}
+
+# the record's sizes as a design, series sources at their whole length
+proc record_design {record} {
+    set design {}
+    dict for {kind sizes} [dict get $record device] {
+        dict set design $kind [dict create w [dict get $sizes w] l [expr {[dict get $sizes l] * [dict get $sizes series]}] \
+            ng [dict get $sizes ng] series [dict get $sizes series]]
+    }
+    return $design
+}

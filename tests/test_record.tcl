@@ -4,7 +4,7 @@ test record_loads {
     set record [lavik::record::load [lavik::record::path dac6]]
     expect {[dict get $record bits] == 6} "bits is [dict get $record bits]"
     expect {[dict get $record device source model] eq "sg13_lv_nmos"} "the source is not an nmos"
-    expect {[dict size [dict get $record device]] == 11} "the record holds [dict size [dict get $record device]] devices"
+    expect {[dict size [dict get $record device]] == 16} "the record holds [dict size [dict get $record device]] devices"
 }
 
 test record_missing_file {
@@ -20,7 +20,7 @@ test record_missing_key {
 }
 
 test record_missing_device {
-    refuses {*missing device vlow_diode*} {
+    refuses {*missing device vlow_sink*} {
         lavik::record::load [file join $cases sizing_missing_device.tcl]
     }
 }

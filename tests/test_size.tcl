@@ -5,14 +5,6 @@ set size_out [file join $::harness::root build tests size]
 file delete -force $size_out
 file mkdir $size_out
 
-proc dac6_spec {} {
-    set spec [lavik::spec::load [file join $::harness::root specs dac6.spec]]
-    dict for {name corner} [dict get $spec corners] {
-        dict set spec corners $name name $name
-    }
-    return $spec
-}
-
 # the full sizing runs in parallel, one process a specification
 proc size_all {names} {
     set channels {}
@@ -30,7 +22,7 @@ proc size_all {names} {
     return $results
 }
 
-set size_runs [size_all {quarter_percent headroom_low_supply area_short settling_short}]
+set size_runs [size_all {quarter_percent quarter_percent_slow headroom_low_supply area_short settling_short}]
 
 proc refused {name pattern} {
     lassign [dict get $::size_runs $name] status output
@@ -117,15 +109,15 @@ test size_refuses_area_just_past {
 }
 
 test size_refuses_settling {
-    refused settling_short {*infeasible: settling * at most 1.75 ns*}
+    refused settling_short {*infeasible: settling 3.8* over the limit of 3.8 ns*}
 }
 
 # quarter percent: the unit gate area within 20 % of sixteen times
 
-test size_quarter_percent {
-    lassign [dict get $::size_runs quarter_percent] status output
+proc quarter_area {name} {
+    lassign [dict get $::size_runs $name] status output
     expect {$status == 0} "the 0.25 % specification was refused: [string trim $output]"
-    set quarter [lavik::record::load [file join $::size_out quarter_percent.tcl]]
+    set quarter [lavik::record::load [file join $::size_out $name.tcl]]
     set whole [lavik::record::load [lavik::record::path dac6]]
     set areas {}
     foreach record [list $whole $quarter] {
@@ -138,6 +130,15 @@ test size_quarter_percent {
     set source [dict get $quarter device source]
     expect {[dict get $source series] > 1 && [dict get $source l] * [dict get $source series] > 10} \
         "the 0.25 % source is not composed in series past 10 um"
+}
+
+test size_quarter_percent {
+    quarter_area quarter_percent
+}
+
+# the same with 10 ns of settling, since the cascode of a source sixteen times larger slows the outputs
+test size_quarter_percent_area {
+    quarter_area quarter_percent_slow
 }
 
 # worst picks, both orders
@@ -190,16 +191,6 @@ test size_zu_by_hand {
 test size_footprint_by_hand {
     near [lavik::size::footprint {w 4 l 0.13 ng 2}] [expr {(2 + 0.4) * (2 * 0.63 + 0.5)}] 1e-12 "switch footprint"
     near [lavik::size::footprint {w 2 l 10 ng 1 series 2}] [expr {2 * 2.4 * (5.5 + 0.5)}] 1e-12 "series source footprint"
-}
-
-# the record's sizes as a design, series sources at their whole length
-proc record_design {record} {
-    set design {}
-    dict for {kind sizes} [dict get $record device] {
-        dict set design $kind [dict create w [dict get $sizes w] l [expr {[dict get $sizes l] * [dict get $sizes series]}] \
-            ng [dict get $sizes ng] series [dict get $sizes series]]
-    }
-    return $design
 }
 
 # predictions against ngspice

@@ -30,8 +30,8 @@ namespace eval ::lavik::size {
     variable vlow_step_limit 0.02
     variable vbn_step_limit 0.0005
     variable sink_room 0.05
-    variable vlow_reference_lengths {1 1.5 2 3 4 5 6 8 10}
-    variable vlow_sink_widths {2.5 5 10 20 40}
+    variable vlow_reference_widths {0.4 0.5 0.6 0.8 1 1.2 1.5 2 3 4}
+    variable vlow_sink_widths {0.5 0.6 0.8 1 1.2 1.5 2 2.5 3 4 5 6 8 10 15 20}
     variable cap_fingers_most 200
 
     # bias devices of fixed size, and the first finger of each sized one
@@ -431,7 +431,8 @@ proc ::lavik::size::series_points {spec stack {current {}}} {
         lassign [list 0.05 [expr {$ns - $below}]] low high
         for {set step 0} {$step < 30} {incr step} {
             set vds [expr {0.5 * ($low + $high)}]
-            set point [look $nmos $corner -l $length -vds $vds -vsb [clamp $below 0 1.1] -vgs [expr {$vbn - $below}]]
+            # a deep stack can leave a device under the tables' least VDS, where it is taken at that VDS
+            set point [look $nmos $corner -l $length -vds [clamp $vds 0.05 1.32] -vsb [clamp $below 0 1.1] -vgs [expr {$vbn - $below}]]
             if {[dict get $point idw] > $density} {
                 set high $vds
             } else {
@@ -718,20 +719,22 @@ proc ::lavik::size::with_fingers {shape fingers} {
     return [shape [expr {$width * $fingers}] [dict get $shape l] $fingers]
 }
 
-# step 8: the sink, then the capacitors for their budgets, then the highest VLOW that keeps the
-# overdrive rule, from the longest reference diode down
+# step 8: for each reference diode from the narrowest (highest VLOW) up, the narrowest sink that
+# keeps MP3 saturated, then the fewest capacitor fingers for the budgets; the first design that
+# keeps every rule is taken
 proc ::lavik::size::size_bias_lines {spec design} {
-    variable vlow_reference_lengths
+    variable vlow_reference_widths
     variable vlow_sink_widths
     variable vlow_step_limit
     variable vbn_step_limit
     variable sink_room
     variable cap_fingers_most
     set last {}
-    foreach length [lsort -real -decreasing $vlow_reference_lengths] {
-        dict set design vlow_reference l $length
-        foreach width $vlow_sink_widths {
-            dict set design vlow_sink [shape $width 0.13 [expr {max(1, int(round($width / 2.5)))}]]
+    foreach width $vlow_reference_widths {
+        dict set design vlow_reference w $width
+        set lines {}
+        foreach sink $vlow_sink_widths {
+            dict set design vlow_sink [shape $sink 0.13 [expr {int(ceil($sink / 2.5 - 1e-9))}]]
             if {[catch {bias_lines $spec $design} lines]} {
                 set lines {}
                 break
@@ -746,15 +749,25 @@ proc ::lavik::size::size_bias_lines {spec design} {
             continue
         }
         foreach {kind figure limit} [list vlow_cap vlow_step $vlow_step_limit vcas_cap vbn_step $vbn_step_limit] {
+            dict set design $kind [with_fingers [dict get $design $kind] 1]
+            set lines [bias_lines $spec $design]
             lassign [worst [dict map {name line} $lines {dict get $line $figure}] max] where step
-            if {$step > $limit} {
-                set fingers [expr {int(ceil([dict get $design $kind ng] * $step / $limit * 1.02))}]
+            if {$step <= $limit} {
+                continue
+            }
+            set fingers [expr {max(2, int(floor($step / $limit)))}]
+            while {1} {
                 if {$fingers > $cap_fingers_most} {
-                    fail [format "infeasible: %s needs %d fingers of 10/10 um for its budget at %s, at most %d" \
-                        $kind $fingers $where $cap_fingers_most]
+                    fail [format "infeasible: %s needs more than %d fingers of 10/10 um for its budget at %s" \
+                        $kind $cap_fingers_most $where]
                 }
                 dict set design $kind [with_fingers [dict get $design $kind] $fingers]
                 set lines [bias_lines $spec $design]
+                lassign [worst [dict map {name line} $lines {dict get $line $figure}] max] where step
+                if {$step <= $limit} {
+                    break
+                }
+                incr fingers
             }
         }
         set last [list $design $lines]
@@ -766,7 +779,7 @@ proc ::lavik::size::size_bias_lines {spec design} {
         fail "infeasible: no VLOW reference diode of the candidates stays inside the tables"
     }
     lassign $last design lines
-    fail "infeasible: [lindex [bias_faults $spec $lines] 0], with the shortest VLOW reference diode"
+    fail "infeasible: [lindex [bias_faults $spec $lines] 0], with the widest VLOW reference diode"
 }
 
 # current in uA of a device at a bias, from the tables
@@ -1172,9 +1185,11 @@ proc ::lavik::size::report {result} {
             [expr {1000 * [dict get $entry overdrive]}] [expr {1000 * [dict get $entry vx_step]}] \
             [expr {1000 * [dict get $entry vcas_step]}] [expr {1000 * [dict get $entry vbn_step]}]
     }
-    line "  the VCAS and VBN steps are charge estimates; the settle bench prints the simulated ones"
+    line "  the VCAS and VBN steps are charge estimates, and the settle bench prints the simulated ones; the VBN"
+    line "  estimate takes the reference's full low-frequency transfer, while VCAS recovers before VBN follows, so"
+    line "  it reads high and sizes the VCAS capacitor on the safe side"
     line ""
-    line "8 settling, VLOW at its quiet level"
+    line "9 settling, VLOW at its quiet level"
     line "  t = t_gate + RL (CL + C_DAC) ln((IFS RL + V_kick) / (0.5 LSB RL)), V_kick = N C_gd,sw (VDD - VLOW) / (CL + C_DAC)"
     line "  C_DAC = N (C_dd,sw + C_X / A_sw), C_X = C_dd,c + C_gs,sw + 2 C_dd,sw at VX, A_sw = (gm + gmb) / gds of the on switch"
     line "  t_gate = C_gate (VDD - VLOW) / 2 / I_driver, the off-going gate to mid-swing; down waits for DB"
@@ -1189,7 +1204,7 @@ proc ::lavik::size::report {result} {
     line "  slowest: %s, %.3f ns (times in ns; 1/8: one element's drivers at one finger of 0.15 um)" $where $time
     line ""
     set area [dict get $result area]
-    line "9 area"
+    line "10 area"
     line "  array of %d x %d sites with a ring of dummies, %d sites of %.1f um2" [dict get $area columns] [dict get $area rows] \
         [dict get $area sites] [dict get $area site]
     line "  switch row %.0f um2, bias cell %.0f um2, guard ring %.0f um2" [dict get $area row] [dict get $area bias] [dict get $area ring]

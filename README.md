@@ -1,6 +1,6 @@
 # Lavik
 
-Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds the element (dac6_unit) and the bias cell (dac6_bias) of dac6, sized by the tool from specs/dac6.spec, drawn and signed off, with the device tables and Pelgrom fit that the sizing reads. The design is described in doc/dac6.rst, the sizing in doc/sizing.rst and the characterisation in doc/characterisation.rst.
+Lavik sizes current-steering DACs in IHP SG13G2 1.2 V CMOS, writes their xschem schematics, draws their layouts in KLayout and characterises them with ngspice. Its first block is dac6, the 63-element unary feedback DAC of a second-order delta-sigma modulator. This release holds dac6 as a schematic of 63 elements and its bias cell, sized by the tool from specs/dac6.spec, with the element (dac6_unit) and the bias cell (dac6_bias) drawn and signed off, and the device tables and Pelgrom fit that the sizing reads. The design is described in doc/dac6.rst, the sizing in doc/sizing.rst and the characterisation in doc/characterisation.rst.
 
 ## Set-up and use
 
@@ -21,7 +21,8 @@ The project needs these tools on PATH: `signoff` (the sign-off command), ngspice
 | `bin/lavik record dac6` | designs/dac6/sizing.tcl | nothing; checks the sizing record |
 | `bin/lavik generate dac6` (`make schematics`) | sizing record | xschem/ schematics, symbols and testbenches (committed) |
 | `bin/lavik netlist dac6` (`make netlists`) | xschem/ | build/netlist/ SPICE netlists |
-| `bin/lavik layout dac6` (`make layout`) | sizing record | build/gds/dac6_unit.gds, build/gds/dac6_bias.gds |
+| `bin/lavik settle --spec specs/dac6.spec [FOLDER]` | the settle bench's wave files in FOLDER or $SIGNOFF_DIR | up_ns, down_ns, the settled-value gaps and the bias-line steps, printed |
+| `bin/lavik layout dac6` (`make layout`) | sizing record | build/gds/dac6_unit.gds, build/gds/dac6_bias.gds (dac6 itself has no layout yet) |
 | `bin/lavik characterise` (`make tables`) | the kit's models | build/tables/ device tables, pelgrom.txt and pelgrom_points.txt |
 | `bin/lavik lookup DEVICE CORNER TEMP -l L -vds V -vsb V -gmid G` | build/tables/ | one table point, printed |
 | `bin/lavik plot` (`make plots`) | build/tables/ | build/plots/ gm/ID against ID/W at tt |
