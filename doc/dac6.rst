@@ -164,6 +164,12 @@ The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks.
    * - ramp
      - as startup, with every bit at VDD
      - ifs_ua, the current through the IOUTP load 9 us after the ramp ends
+   * - busy
+     - every bit toggling on each 10 ns clock for 2 us, then 0 to 63 at 2025 ns and back at 2045 ns
+     - busy_up_ns and busy_down_ns, as up_ns and down_ns after the burst. vlow_drift_mv, the mean of VLOW over the burst's last two clocks less VLOW before it
+   * - dynamic
+     - a record of 64 codes at the 10 ns clock, a sine of 5 cycles at 0.9 of full scale, each code taken by data-weighted averaging from the element after the last one used; then code 31 and, 40 ns later, code 32
+     - sfdr_db, from the FFT of the differential output sampled 9 ns after each clock edge. glitch_fvs, the area between the differential output and an ideal step from 31 to 32 over 10 ns after the edge
 
 Limits
 ------

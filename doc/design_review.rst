@@ -66,7 +66,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - At 100 MS/s VLOW pumps up and the DAC stops steering at ss_cold. Half the elements toggling every 10 ns push about 19 uA into VLOW, which drifted from 0.47 to 0.56 V within 100 ns, after which both switches of every element conducted.
      - serious
      - VLOW sinks the worst average charge current, every element toggling (about 37 uA), within the overdrive rule. A busy bench toggles every element for 2 us at 100 MS/s, then steps, at tt, ss_cold and ff_hot.
-     - Busy rows and vlow_drift_mv (open).
+     - VLOW sinks the charge of every element toggling at 100 MS/s (23 to 36 uA by the sizing) through its flipped follower, and lavik size counts the drift in VLOW,max. The busy bench toggles every element for 2 us at 100 MS/s, then steps, and the project rows busy_up and busy_down hold 5 ns at tt, ss_cold and ff_hot on the schematic in the signoff run. Test busy_drift_by_hand holds the drift of a 200 ns burst at tt (8.50 mV) against the sizing's 9.10 mV from 29.5 uA through the follower.
    * - 12
      - The VBN budget of 0.5 mV a step cannot be met by the charge into VBN, because 90 % of its disturbance comes through the reference cascode from VCAS. VBN moved 1.27 mV at ss_cold and 0.11 mV with VCAS held ideal, and a decoupling capacitor sized from the charge under-predicted VBN by 2.5 times.
      - moderate

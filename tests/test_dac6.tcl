@@ -121,3 +121,102 @@ test bias_overdrive_by_hand {
     near $average [expr {63 * $charge * 100 * 1e-3}] 1e-12 "average charge current"
     near $vlow_step [expr {63 * $charge / $vlow_cap}] 1e-12 "VLOW step"
 }
+
+# the busy bench with a burst of 200 ns, long enough for VLOW to reach its drift, against the sizing's
+# average charge current through the VLOW follower
+
+test busy_drift_by_hand {
+    set deck [bench_deck busy_tb]
+    foreach {old new} {
+        "20n 100)" "20n 10)"
+        "2024.95n 0 2025.05n {vdd} 2044.95n {vdd} 2045.05n 0" "224.95n 0 225.05n {vdd} 244.95n {vdd} 245.05n 0"
+        " 2065n " " 265n "
+    } {
+        if {[string first $old $deck] < 0} {
+            error "the busy deck has no '$old'"
+        }
+        set deck [string map [list $old $new] $deck]
+    }
+    set folder [run_folder busy_short_tt]
+    ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck tt]
+    lavik::spice::run_all ihp-sg13g2 [list [list $folder list]] 1
+    set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
+    set measured [lavik::settle::busy_measure $folder $band]
+
+    set corner [dict get $::dac6_spec corners tt]
+    set lines [lavik::size::bias_lines_at $::dac6_spec $corner $::dac6_design]
+    set settle [lavik::size::settling $::dac6_spec $corner $::dac6_design]
+    puts [format "     tt: VLOW drift %.2f mV from %.1f uA through the follower, %.2f mV in the bench" \
+        [expr {1000 * [dict get $lines drift]}] [dict get $lines average] [dict get $measured vlow_drift_mv]]
+    puts [format "     tt: busy_up_ns %.3f, predicted settling %.3f ns" [dict get $measured busy_up_ns] [dict get $settle up]]
+    near [expr {1000 * [dict get $lines drift]}] [dict get $measured vlow_drift_mv] 0.5 "VLOW drift at tt"
+    near [dict get $settle up] [dict get $measured busy_up_ns] 0.3 "busy_up_ns at tt"
+}
+
+# the glitch of the step from 31 to 32 at tt against the output's own lag of one element's step and
+# the charge that the two switch gates kick through their overlap into the outputs
+
+test glitch_by_hand {
+    set folder [run_folder dynamic_tt]
+    ::lavik::write_file [file join $folder deck.sp] [corner_deck [bench_deck dynamic_tb] tt]
+    lavik::spice::run_all ihp-sg13g2 [list [list $folder list]] 1
+    set code [catch {exec python3 [file join $::harness::root lib lavik dynamic.py] $folder} output]
+    expect {$code == 0} "the dynamic post script failed: $output"
+    set glitch [value [values $output] glitch_fvs]
+
+    set settle [lavik::size::settling $::dac6_spec [dict get $::dac6_spec corners tt] $::dac6_design]
+    set step [expr {2 * 4e-6 * 1000}]
+    set lag [expr {$step * [dict get $settle tau] * 1e-9}]
+    set kick [expr {2 * [dict get $settle gate_drain] * 1e-15 * [dict get $settle swing] * 1000}]
+    set hand [expr {($lag + $kick) * 1e15}]
+    puts [format "     glitch at tt: %.0f fV s, by hand %.0f (lag %.0f, kick %.0f)" $glitch $hand [expr {$lag * 1e15}] [expr {$kick * 1e15}]]
+    near $glitch $hand 0.5 "glitch area at tt"
+}
+
+# element 17 with its drivers at one finger (tests/faults/driver_eighth.patch) on the schematic at every
+# corner, beside the sizing's prediction; the 5 ns rows are expected to hold, so the fault survives
+
+proc faulted_copy {patch} {
+    set copy [file join $::harness::root build tests fault_copy]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {bin lib designs specs} {
+        file copy [file join $::harness::root $part] $copy
+    }
+    if {[catch {exec patch -p1 -d $copy -i [file join $::harness::root $patch]} message]} {
+        error "$patch does not apply: $message"
+    }
+    exec [file join $copy bin lavik] generate dac6 2>@1
+    exec [file join $copy bin lavik] netlist dac6 2>@1
+    return $copy
+}
+
+test driver_eighth_survives {
+    set copy [faulted_copy tests/faults/driver_eighth.patch]
+    set deck [lavik::generate::read_text [file join $copy build netlist settle_tb.spice]]
+    if {![regexp {dac6_unit_17} $deck]} {
+        error "the faulted settle deck holds no element 17 of its own"
+    }
+    set runs {}
+    set folders {}
+    foreach corner [dict keys [dict get $::dac6_spec corners]] {
+        set folder [run_folder settle_eighth_$corner]
+        ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck $corner]
+        lappend runs [list $folder list]
+        dict set folders $corner $folder
+    }
+    lavik::spice::run_all ihp-sg13g2 $runs 4
+    set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
+    set scale [expr {0.15 / [dict get $::dac6_design driver_n w]}]
+    set slowest 0.0
+    dict for {corner folder} $folders {
+        set measured [lavik::settle::measure $folder $band]
+        set settle [lavik::size::settling $::dac6_spec [dict get $::dac6_spec corners $corner] $::dac6_design $scale]
+        puts [format "     %-8s faulted up %.3f down %.3f ns; predicted %.3f and %.3f ns" $corner \
+            [dict get $measured up_ns] [dict get $measured down_ns] [dict get $settle fault_up] [dict get $settle fault_down]]
+        set slowest [expr {max($slowest, [dict get $measured up_ns], [dict get $measured down_ns])}]
+        near [dict get $settle fault_up] [dict get $measured up_ns] 0.3 "predicted faulted up settling at $corner"
+        near [dict get $settle fault_down] [dict get $measured down_ns] 0.3 "predicted faulted down settling at $corner"
+    }
+    expect {$slowest <= 5.0} "the faulted block settles in $slowest ns, past the 5 ns row"
+}

@@ -1,6 +1,6 @@
 namespace eval ::lavik::generate {
     variable kit ihp-sg13g2
-    variable benches {unit_tb startup_tb settle_tb ramp_tb}
+    variable benches {unit_tb startup_tb settle_tb ramp_tb busy_tb dynamic_tb}
 
     variable directions {
         dac6_unit {VDD inout VSS inout VBN in VCAS in VLOW in D in IOUTP out IOUTN out}
@@ -34,6 +34,12 @@ namespace eval ::lavik::generate {
         ramp_tb {
             xdac dac6 {VDD VDD VSS 0 IREF IREF D VDD IOUTP IOUTP IOUTN IOUTN}
         }
+        busy_tb {
+            xdac dac6 {VDD VDD VSS 0 IREF IREF D DIN IOUTP IOUTP IOUTN IOUTN}
+        }
+        dynamic_tb {
+            xdac dac6 {VDD VDD VSS 0 IREF IREF D B IOUTP IOUTP IOUTN IOUTN}
+        }
     }
 
     # the block's elements in a grid, the bias cell to their left
@@ -42,6 +48,16 @@ namespace eval ::lavik::generate {
 
     # settle bench step, from its accuracy run (doc/dac6.rst)
     variable settle_step 50p
+
+    # busy bench: every element toggling on each clock of 10 ns for 2 us, then the two steps
+    variable busy_step 0.2n
+
+    # dynamic bench: a coherent record of a sine code at the 10 ns clock, then a step from 31 to 32
+    variable clock 10e-9
+    variable samples 64
+    variable cycles 5
+    variable amplitude 0.9
+    variable sample_delay 9e-9
 
     variable script {}
     variable symbols {}
@@ -333,8 +349,10 @@ proc ::lavik::generate::bench {record name seed target} {
         set expanded {}
         dict for {port net} $connections {
             if {$cell eq "dac6" && $port eq "D"} {
+                # one net for every bit, or with net B one net Bk for bit k
                 foreach bit [lsearch -all -inline -glob [ports $record $cell] {D\[*}] {
-                    dict set expanded $bit $net
+                    regexp {\d+} $bit index
+                    dict set expanded $bit [expr {$net eq "B" ? "B$index" : $net}]
                 }
             } else {
                 dict set expanded $port $net
@@ -395,6 +413,38 @@ proc ::lavik::generate::bench {record name seed target} {
                 {alterparam tdown=1u} reset {tran 0.1n 210n 0 1n} {*}$save "wrdata settle_hold_up.txt $waves" \
                 {alterparam tdown=25n} reset {tran 0.1n 230n 0 1n} {*}$save "wrdata settle_hold_down.txt $waves"]
         }
+        busy_tb {
+            # the burst and the steps are two sources in series
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value={vdd}"
+            two_pin isource.sym iref 160 300 VDD IREF "value=$current"
+            two_pin vsource.sym vburst 320 300 DIN DSTEP "value=\"pulse(0 {vdd} 4.95n 0.1n 0.1n 9.9n 20n 100)\""
+            two_pin vsource.sym vstep 320 420 DSTEP 0 \
+                "value=\"pwl(0 0 2024.95n 0 2025.05n {vdd} 2044.95n {vdd} 2045.05n 0)\""
+            loads 480
+            set control [list {set num_threads=1} {set wr_singlescale} {set wr_vecnames} {option reltol=1e-4} \
+                "tran $::lavik::generate::busy_step 2065n 0 $::lavik::generate::busy_step" {let vlow = v(xdac.vlow)} \
+                "wrdata busy.txt din ioutp ioutn vlow"]
+        }
+        dynamic_tb {
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value={vdd}"
+            two_pin isource.sym iref 160 300 VDD IREF "value=$current"
+            loads 320
+            lassign [dynamic_waves $record] waves setup end
+            set index 0
+            foreach wave $waves {
+                two_pin vsource.sym vb$index [expr {160 * ($index % 16)}] [expr {480 + 120 * ($index / 16)}] B$index 0 \
+                    "value=\"pwl($wave)\""
+                incr index
+            }
+            set control [list {set num_threads=1} {set wr_singlescale} {set wr_vecnames} {option reltol=1e-4} \
+                "tran $::lavik::generate::busy_step [format %.4gn [expr {$end * 1e9}]] 0 $::lavik::generate::busy_step" \
+                "wrdata dynamic.txt ioutp ioutn" "wrdata glitch.txt ioutp ioutn"]
+            set redirect >
+            foreach {key value} $setup {
+                lappend control "echo $key $value $redirect dynamic_setup.txt"
+                set redirect >>
+            }
+        }
         ramp_tb {
             two_pin vsource.sym vvdd 0 300 VDD 0 "value=\"pwl(0 0 10u {vdd})\""
             two_pin bsource.sym bref 160 300 VDD IREF \
@@ -414,6 +464,70 @@ proc ::lavik::generate::bench {record name seed target} {
     code models -700 -300 [list {.lib cornerMOSlv.lib mos_tt} {.param vdd=1.2} {*}$params]
     code control -700 -180 [list .control {*}$control .endc]
     emit saveas $target schematic
+}
+
+# bit waveforms of the dynamic bench: a sine code of the record, each code taken by data-weighted
+# averaging from the element after the last one used, then code 31 and, at the glitch edge, 32
+proc ::lavik::generate::dynamic_waves {record} {
+    variable clock
+    variable samples
+    variable cycles
+    variable amplitude
+    variable sample_delay
+    set elements [::lavik::topology::elements $record]
+    set half [expr {$elements / 2.0}]
+    set codes {}
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        lappend codes [expr {int(round($half + $half * $amplitude * sin(2 * acos(-1) * $cycles * $sample / $samples)))}]
+    }
+    set pointer 0
+    set states {}
+    foreach code $codes {
+        set state [lrepeat $elements 0]
+        for {set count 0} {$count < $code} {incr count} {
+            lset state [expr {($pointer + $count) % $elements}] 1
+        }
+        lappend states $state
+        set pointer [expr {($pointer + $code) % $elements}]
+    }
+    set settle_code [expr {$elements / 2}]
+    set glitch_state [lrepeat $elements 0]
+    for {set count 0} {$count < $settle_code} {incr count} {
+        lset glitch_state $count 1
+    }
+    set step_state $glitch_state
+    lset step_state $settle_code 1
+
+    # code k from clock edge k at 5 ns + k T, code 31 at edge N, 32 at edge N + 4
+    set edges {}
+    foreach state [list {*}$states $glitch_state $step_state] {
+        lappend edges $state
+    }
+    set times {}
+    for {set edge 0} {$edge < $samples + 1} {incr edge} {
+        lappend times [expr {5e-9 + $edge * $clock}]
+    }
+    lappend times [expr {5e-9 + ($samples + 4) * $clock}]
+    set glitch_edge [lindex $times end]
+    set end [expr {$glitch_edge + 12e-9}]
+
+    set waves {}
+    for {set element 0} {$element < $elements} {incr element} {
+        set level [lindex $edges 0 $element]
+        set points [list 0 [expr {$level ? "{vdd}" : 0}]]
+        foreach state [lrange $edges 1 end] time [lrange $times 1 end] {
+            set next [lindex $state $element]
+            if {$next != $level} {
+                lappend points [format %.5gn [expr {$time * 1e9 - 0.05}]] [expr {$level ? "{vdd}" : 0}]
+                lappend points [format %.5gn [expr {$time * 1e9 + 0.05}]] [expr {$next ? "{vdd}" : 0}]
+                set level $next
+            }
+        }
+        lappend waves [join $points]
+    }
+    set setup [list period $clock samples $samples cycles $cycles start [expr {5e-9 + $sample_delay}] \
+        glitch_edge $glitch_edge]
+    return [list $waves $setup $end]
 }
 
 # 1 kohm in parallel with 300 fF from each output to VDD

@@ -1,11 +1,13 @@
 namespace eval ::lavik::settle {
-    variable usage {usage: lavik settle [--spec FILE | --band V] [FOLDER]}
+    variable usage {usage: lavik settle [--busy] [--spec FILE | --band V] [FOLDER]}
     variable vectors {din ioutp ioutn vlow vcas vbn}
     variable outputs {ioutp ioutn}
     variable biases {vlow vcas vbn}
     variable settled_after 15e-9
     variable hold_after 200e-9
     variable figures {up_ns down_ns up_gap_mv down_gap_mv vlow_step_mv vcas_step_mv vbn_step_mv}
+    variable busy_vectors {din ioutp ioutn vlow}
+    variable busy_figures {busy_up_ns busy_down_ns vlow_drift_mv}
 }
 
 proc ::lavik::settle::fail {message} {
@@ -22,8 +24,10 @@ proc ::lavik::settle::is_number {word} {
 }
 
 # wrdata output with wr_singlescale and wr_vecnames; columns are found by name
-proc ::lavik::settle::read_wave {path} {
-    variable vectors
+proc ::lavik::settle::read_wave {path {vectors {}}} {
+    if {$vectors eq ""} {
+        set vectors $::lavik::settle::vectors
+    }
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path: no such file"
     }
@@ -263,14 +267,79 @@ proc ::lavik::settle::measure {folder band} {
     return $figures
 }
 
+# the burst toggles din on every clock, then one rising and one falling edge are the steps; the
+# drift is the mean of VLOW over the burst's last two clocks less VLOW before the burst
+proc ::lavik::settle::busy_measure {folder band} {
+    variable busy_vectors
+    variable outputs
+    set wave [read_wave [file join $folder busy.txt] $busy_vectors]
+    set crossings [crossings $wave]
+    set burst [lrange $crossings 0 end-2]
+    if {[llength $burst] < 4} {
+        fail "[dict get $wave path]: din has [llength $burst] edges before the steps, fewer than a burst of four"
+    }
+    lassign [lindex $crossings end-1] up rising
+    lassign [lindex $crossings end] down falling
+    if {$rising ne "rising" || $falling ne "falling"} {
+        fail "[dict get $wave path]: the last two edges of din are $rising and $falling, not rising and falling"
+    }
+
+    set figures {}
+    foreach direction {up down} edge [list $up $down] {
+        set last {}
+        foreach output $outputs {
+            set value [value_at $wave $output [expr {$edge + $::lavik::settle::settled_after}] "the settled point of the $direction edge"]
+            set exit [band_exit $wave $output $edge $value $band]
+            if {$exit ne "" && ($last eq "" || $exit > $last)} {
+                set last $exit
+            }
+        }
+        dict set figures busy_${direction}_ns [expr {$last eq "" ? 0.0 : ($last - $edge) * 1e9}]
+    }
+
+    set quiet_end [lindex $burst 0 0]
+    set first [lindex [dict get $wave rows] 0 0]
+    if {$first >= $quiet_end} {
+        fail "[dict get $wave path] starts at the burst's first edge, with no quiet VLOW before it"
+    }
+    set quiet [value_at $wave vlow $first "the quiet point"]
+    set mean [mean $wave vlow [lindex $burst end-2 0] [lindex $burst end 0]]
+    dict set figures vlow_drift_mv [expr {($mean - $quiet) * 1e3}]
+    return $figures
+}
+
+# time average from start to end, by the trapezoid rule on the rows and both ends
+proc ::lavik::settle::mean {wave name start end} {
+    set column [dict get $wave columns $name]
+    set points [list [list $start [value_at $wave $name $start "the window's start"]]]
+    foreach row [dict get $wave rows] {
+        set time [lindex $row 0]
+        if {$time > $start && $time < $end} {
+            lappend points [list $time [lindex $row $column]]
+        }
+    }
+    lappend points [list $end [value_at $wave $name $end "the window's end"]]
+    set area 0.0
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        lassign $previous time0 value0
+        lassign $point time1 value1
+        set area [expr {$area + 0.5 * ($value0 + $value1) * ($time1 - $time0)}]
+    }
+    return [expr {$area / ($end - $start)}]
+}
+
 proc ::lavik::settle::run {arguments} {
     variable usage
     variable figures
     set source {}
     set folder {}
+    set busy 0
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
+            --busy {
+                set busy 1
+            }
             --spec - --band {
                 if {$source ne ""} {
                     fail "give one of --spec and --band, once\n$usage"
@@ -311,7 +380,12 @@ proc ::lavik::settle::run {arguments} {
         set band [expr {double($value)}]
     }
 
-    set measured [measure $folder $band]
+    if {$busy} {
+        set measured [busy_measure $folder $band]
+        set figures $::lavik::settle::busy_figures
+    } else {
+        set measured [measure $folder $band]
+    }
     foreach name $figures {
         puts [format "%s = %.4f" $name [dict get $measured $name]]
     }
