@@ -144,7 +144,7 @@ The output is lowest at full scale and at the lowest supply (0.80 V). The source
 Benches
 -------
 
-The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks. The unit and startup benches feed dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP. The settle and ramp benches hold the whole dac6. Every bench drives IREF with an ideal 4 uA from VDD and loads each output it does not hold with 1 kohm in parallel with 300 fF to VDD.
+The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks. The unit and startup benches feed dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP. The settle, ramp, busy and dynamic benches hold the whole dac6. Every bench drives IREF with an ideal 4 uA from VDD and loads each output it does not hold with 1 kohm in parallel with 300 fF to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ These rows of the project hold at all seven corners of the specification, after 
      - startup.iunit_ua
      - 3.88 to 4.12 uA
 
-The rows settle_up and settle_down (at most 5 ns) and startup_full_scale (226.8 to 277.2 uA) of the specification hold on the schematic of dac6 at all seven corners. Their extracted items wait for the layout of dac6.
+The rows settle_up and settle_down (at most 5 ns) and startup_full_scale (226.8 to 277.2 uA) of the specification hold on the schematic of dac6 at all seven corners. Their extracted items wait for the layout of dac6. The project's rows busy_up and busy_down hold the same 5 ns after 2 us of every element toggling at 100 MS/s, at tt, ss_cold and ff_hot. The stretch rows sfdr and glitch_area are printed at tt and gate nothing.
 
 The settle bench's wave files are measured by ``lavik settle``, which the sign-off configuration runs after each run of the deck. The fine transient steps at most 50 ps with a relative tolerance of 1e-4. That step was chosen by an accuracy run (test settle_step_accuracy), which moved the settling at ss_hot by 2.5 ps up and 0.9 ps down at a step of 12.5 ps, against the 20 ps allowed.
 
@@ -211,7 +211,7 @@ In dac6_unit the source, cascode and switches form the bottom row, with VX kept 
 Results
 -------
 
-The figures below come from ``signoff run signoff/dac6.toml`` of this release with the record of lavik size (build/signoff/dac6/spec/values.csv, and the post logs of the settle runs), and from the headroom tests of ``make test``, which use the schematic netlists. drc, lvs and pex pass for both drawn cells. The element rows are measured on netlists extracted from the layouts, and the rows of dac6 on its schematic.
+The figures below come from ``signoff run signoff/dac6.toml`` of this release with the record of lavik size (build/signoff/dac6/spec/values.csv, and the post logs of the settle and busy runs; the busy and dynamic figures from the run of the clean-clone CI), and from the headroom tests of ``make test``, which use the schematic netlists. drc, lvs and pex pass for both drawn cells. The element rows are measured on netlists extracted from the layouts, and the rows of dac6 on its schematic.
 
 .. list-table:: Element rows after extraction
    :header-rows: 1
@@ -317,7 +317,33 @@ The figures below come from ``signoff run signoff/dac6.toml`` of this release wi
      - 0.30
      - 251.1
 
-Every settled value lies within 0.08 mV of the value 200 ns after its edge, against 0.2 mV allowed. The VLOW steps stay inside their 20 mV budget and the VBN steps inside 0.5 mV. The settling is 3.32 ns at its slowest (ss_hot, up), inside the 3.5 ns that the plan keeps for the schematic.
+.. list-table:: dac6 after 2 us of every element toggling at 100 MS/s, on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - busy_up_ns
+     - busy_down_ns
+     - vlow_drift_mv
+     - drift by lavik size (mV)
+   * - tt
+     - 3.014
+     - 2.981
+     - 8.5
+     - 9.1
+   * - ss_cold
+     - 2.977
+     - 2.928
+     - 6.5
+     - 6.6
+   * - ff_hot
+     - 3.128
+     - 3.102
+     - 28.9
+     - 28.3
+
+Every settled value lies within 0.08 mV of the value 200 ns after its edge, against 0.2 mV allowed. The VLOW steps stay inside their 20 mV budget and the VBN steps inside 0.5 mV. The settling is 3.32 ns at its slowest (ss_hot, up), inside the 3.5 ns that the plan keeps for the schematic. After the burst the block settles within 0.04 ns of its settling from rest, because the flipped follower holds VLOW within 29 mV of its quiet level while it sinks the charge of every element toggling.
+
+At tt the dynamic bench reads an SFDR of 43.48 dB and a glitch area of 5,991 fV s for the step from 31 to 32. The 64-sample record of a 6-bit sine has an SFDR of 43.47 dB of its own (its largest spur at bin 7), so the row reads the quantised code rather than the DAC. The glitch area compares with 7,574 fV s by hand: the output's lag of one element's step across both outputs (8 mV over a time constant of 0.665 ns) and the charge that the two switch gates kick through their overlap into the loads (test glitch_by_hand).
 
 .. list-table:: Headroom margins with the output at 0.80 V (mV)
    :header-rows: 1

@@ -26,7 +26,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - A driver at an eighth of its width cannot fail settling, because one late element leaves 1 LSB that re-enters the 2 mV band 0.31 ns after it switches. An eighth of a minimum driver is 19 nm wide and cannot be drawn.
      - serious
      - Every driver device has eight fingers of 0.15 um or more, so the fault keeps one legal finger. The sizing report predicts the settling with the faulted driver. The fault entry is written, and its miss listed if it survives.
-     - The sizing record (driver_n and driver_p at 8 fingers). The sizing report predicts the settling with one element's drivers at one finger of 0.15 um at every corner, equal to the nominal settling (3.16 to 3.83 ns), so the fault is expected to survive. The fault entry comes with the driver fault of the settle bench (open).
+     - The sizing record (driver_n and driver_p at 8 fingers). The sizing report predicts the settling with one element's drivers at one finger of 0.15 um at every corner, equal to the nominal settling (3.16 to 3.83 ns), so the fault is expected to survive. Test driver_eighth_survives applies tests/faults/driver_eighth.patch to a copy and runs the settle bench at the seven corners: element 17 at one finger settles in 2.85 to 3.32 ns, as without the fault. The fault entries against settle_up and settle_down come with the layout of dac6, because signoff plants a fault only where its row passes without it (open).
    * - 4
      - The CI time budget does not close: the static bench took 75 to 135 s a sample on a 506-device netlist, which with 3 x 40 rows, 120 fault samples and seven corners is 48 to 63 minutes on 8 cores.
      - serious

@@ -220,3 +220,13 @@ test driver_eighth_survives {
     }
     expect {$slowest <= 5.0} "the faulted block settles in $slowest ns, past the 5 ns row"
 }
+
+# data-weighted averaging of the dynamic bench, by hand on five elements
+
+test dwa_states_by_hand {
+    set states [lavik::generate::dwa_states {2 3 4 0 5} 5]
+    set expected {{1 1 0 0 0} {0 0 1 1 1} {1 1 1 1 0} {0 0 0 0 0} {1 1 1 1 1}}
+    expect {$states eq $expected} "the states are $states"
+    refuses {*code 6 is outside 0 to 5*} {lavik::generate::dwa_states {6} 5}
+    refuses {*code -1 is outside 0 to 5*} {lavik::generate::dwa_states {-1} 5}
+}

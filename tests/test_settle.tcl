@@ -185,3 +185,49 @@ test settle_command_line {
     within_ps [dict get $figures up_ns] [ramp_exit 3] "up_ns of the plain deck"
     refuses {lavik settle: --band 'x' is not a positive number of volts} {exec $lavik settle --band x $::settle_good}
 }
+
+# busy: the two steps after a burst, and VLOW's mean over the burst's last two clocks
+
+proc busy_figures {name parameters {vectors {}}} {
+    set deck [settle_deck busy.spice $parameters]
+    if {$vectors ne ""} {
+        set deck [string map [list "din ioutp ioutn vlow" $vectors] $deck]
+    }
+    set folder [run_folder settle_busy_$name]
+    ngspice $folder $deck
+    return [lavik::settle::busy_measure $folder 0.002]
+}
+
+test settle_busy_figures {
+    set figures [busy_figures plain {}]
+    within_ps [dict get $figures busy_up_ns] [ramp_exit 3] "busy_up_ns"
+    within_ps [dict get $figures busy_down_ns] [ramp_exit 3] "busy_down_ns"
+    # 10 ns at 8.5 mV, then a triangle of 8.5 mV on 8.5 mV over 10 ns
+    near [dict get $figures vlow_drift_mv] [expr {(10 * 8.5 + 10 * (8.5 + 8.5 / 2)) / 20}] 1e-6 "vlow_drift_mv"
+}
+
+test settle_busy_later_output {
+    foreach {slow fast vectors} {up_p up_n {din ioutp ioutn vlow} up_n up_p {din ioutn vlow ioutp}} {
+        set figures [busy_figures later_$slow [list $slow 4n $fast 2n] $vectors]
+        within_ps [dict get $figures busy_up_ns] [ramp_exit 4] "busy_up_ns with $slow the slower"
+    }
+}
+
+test settle_busy_refuses_short_burst {
+    refuses {*din has 0 edges before the steps, fewer than a burst of four*} {busy_figures no_burst {burst 0}}
+}
+
+test settle_busy_refuses_missing_file {
+    set folder [run_folder settle_busy_missing]
+    refuses {*busy.txt: no such file*} {lavik::settle::busy_measure $folder 0.002}
+}
+
+test settle_busy_refuses_garbled_number {
+    set folder [run_folder settle_busy_garbled]
+    ngspice $folder [settle_deck busy.spice {}]
+    set path [file join $folder busy.txt]
+    set lines [split [string trimright [read_file $path]] \n]
+    lset lines 50 [lreplace [lindex $lines 50] 2 2 1.2x]
+    ::lavik::write_file $path [join $lines \n]\n
+    refuses {*busy.txt line 51: '1.2x' is not a number*} {lavik::settle::busy_measure $folder 0.002}
+}

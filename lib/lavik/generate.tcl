@@ -466,6 +466,24 @@ proc ::lavik::generate::bench {record name seed target} {
     emit saveas $target schematic
 }
 
+# element states of a code sequence, each code taken from the element after the last one used
+proc ::lavik::generate::dwa_states {codes elements} {
+    set pointer 0
+    set states {}
+    foreach code $codes {
+        if {$code < 0 || $code > $elements} {
+            error "lavik generate: code $code is outside 0 to $elements"
+        }
+        set state [lrepeat $elements 0]
+        for {set count 0} {$count < $code} {incr count} {
+            lset state [expr {($pointer + $count) % $elements}] 1
+        }
+        lappend states $state
+        set pointer [expr {($pointer + $code) % $elements}]
+    }
+    return $states
+}
+
 # bit waveforms of the dynamic bench: a sine code of the record, each code taken by data-weighted
 # averaging from the element after the last one used, then code 31 and, at the glitch edge, 32
 proc ::lavik::generate::dynamic_waves {record} {
@@ -480,16 +498,7 @@ proc ::lavik::generate::dynamic_waves {record} {
     for {set sample 0} {$sample < $samples} {incr sample} {
         lappend codes [expr {int(round($half + $half * $amplitude * sin(2 * acos(-1) * $cycles * $sample / $samples)))}]
     }
-    set pointer 0
-    set states {}
-    foreach code $codes {
-        set state [lrepeat $elements 0]
-        for {set count 0} {$count < $code} {incr count} {
-            lset state [expr {($pointer + $count) % $elements}] 1
-        }
-        lappend states $state
-        set pointer [expr {($pointer + $code) % $elements}]
-    }
+    set states [dwa_states $codes $elements]
     set settle_code [expr {$elements / 2}]
     set glitch_state [lrepeat $elements 0]
     for {set count 0} {$count < $settle_code} {incr count} {
