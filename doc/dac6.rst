@@ -73,7 +73,7 @@ The bias cell takes the 4 uA reference current at IREF. The reference device is 
 
 VCAS comes from a second branch. The mirror device MM copies the reference current into the PMOS mirror MP1 to MP4, which feeds the diode MD (VCAS) and the VLOW generator. MM has no cascode on purpose. At power-up VCAS is at 0 V, the reference cascode is off and IREF rises towards VDD, so MM turns fully on and pulls VCAS up. A copy cascoded from VCAS could instead hold the whole cell off (finding 8 of the design review).
 
-Each full-scale step pushes the gate charge of 63 switches into VLOW, because the off-going gates fall to VLOW through the driver NMOS. At 100 MS/s with every element toggling that is about 30 uA on average, and the driver NMOS has its source on VLOW, so that VLOW must stay low enough to leave it at least 150 mV of overdrive at VDD,min. An NMOS diode cannot sit low enough: at 0.3 V of gate voltage it carries about 0.6 nA/um at ss_cold. VLOW therefore comes from a flipped follower. MP4 feeds the long diode MLG, whose gate voltage VLG sets the level. MLF, fed with 4 uA by MP3 into its drain VLA, holds its source VLOW one VGS under VLG, and MLS, whose gate is VLA, sinks whatever current the drivers push into VLOW. When VLOW rises, MLF turns down, VLA rises and MLS sinks more, so VLOW stays within a few mV while the sink current grows tenfold. VLOW sits at 0.24 V at ss_cold and 0.35 V at ss_hot.
+Each full-scale step pushes the gate charge of 63 switches into VLOW, because the off-going gates fall to VLOW through the driver NMOS. At 100 MS/s with every element toggling that is about 30 uA on average, and the driver NMOS has its source on VLOW, so that VLOW must stay low enough to leave it at least 150 mV of overdrive at VDD,min. An NMOS diode cannot sit low enough: at 0.3 V of gate voltage it carries about 0.6 nA/um at ss_cold. VLOW therefore comes from a flipped follower. MP4 feeds the long diode MLG, whose gate voltage VLG sets the level. MLF, fed with 4 uA by MP3 into its drain VLA, holds its source VLOW one VGS under VLG, and MLS, whose gate is VLA, sinks whatever current the drivers push into VLOW. When VLOW rises, MLF turns down, VLA rises and MLS sinks more, so VLOW rises by only 6.5 to 29 mV (busy bench) while the sink current grows about eightfold. VLOW sits at 0.24 V at ss_cold and 0.35 V at ss_hot.
 
 Three MOS capacitors hold the lines during a step. MCL is a PMOS with its gate on VLOW and its drain, source and n-well on VDD, so that it stays inverted at every corner. MCC on VCAS and MCB on IREF are NMOS with drain, source and bulk on VSS. About nine tenths of the disturbance of VBN arrives from VCAS through the reference cascode (finding 12 of the design review), so MCC is sized for the 0.5 mV budget of VBN, and MCB is a single finger.
 
