@@ -134,7 +134,7 @@ Three MOS capacitors hold the lines during a step. MCL is a PMOS with its gate o
 Sizes
 -----
 
-Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. lavik size writes it from specs/dac6.spec (doc/sizing.rst). The source is two devices of 2.03/5.06 um in series, in strong inversion (gm/ID 5.5 at tt) so that its gate stays high enough for the reference cascode at ff_hot. The cascode (33.88/1 um) runs in weak inversion to keep its vdsat low, and the 2 um switch is the narrowest with which both cascodes keep their margins. In the bias cell each reference unit is such a pair of series devices, so the reference is four devices deep in each of its two branches. The bias-line devices above are sized by step 8 of the sizing (doc/sizing.rst), which prints for every corner the charge of a step, the drift at 100 MS/s, the steps of the three lines and the driver's overdrive. The block draws 272 uA: full scale, the reference and four mirror branches of 4 uA.
+Every device size is held once, in the sizing record designs/dac6/sizing.tcl, which the schematic writer and the layout generator both read. lavik size writes it from specs/dac6.spec, as the Sizing manual describes. The source is two devices of 2.03/5.06 um in series, in strong inversion (gm/ID 5.5 at tt) so that its gate stays high enough for the reference cascode at ff_hot. The cascode (33.88/1 um) runs in weak inversion to keep its vdsat low, and the 2 um switch is the narrowest with which both cascodes keep their margins. In the bias cell each reference unit is such a pair of series devices, so the reference is four devices deep in each of its two branches. The bias-line devices above are sized by step 8 of the sizing (Sizing, Method), which prints for every corner the charge of a step, the drift at 100 MS/s, the steps of the three lines and the driver's overdrive. The block draws 272 uA: full scale, the reference and four mirror branches of 4 uA.
 
 Headroom
 --------
@@ -365,7 +365,7 @@ At tt the dynamic bench reads an SFDR of 43.48 dB and a glitch area of 5,991 fV 
      - 255.6
      - 27.5
 
-With the sized record the reference cascode keeps its margin at every corner. The element cascode is 44.7 mV short at ss_hot, where the sizing's tables predicted 2.6 mV over, and the source's top device is under its vdsat at ff_hot with the output forced to 0.80 V. These are listed misses of tests/misses, and doc/sizing.rst gives the likely cause. The element rows hold in spite of them, because the reference and the element sit at the same drain voltage.
+With the sized record the reference cascode keeps its margin at every corner. The element cascode is 44.7 mV short at ss_hot, where the sizing's tables predicted 2.6 mV over, and the source's top device is under its vdsat at ff_hot with the output forced to 0.80 V. These are listed misses of tests/misses, and the Sizing manual (Checks) gives the likely cause. The element rows hold in spite of them, because the reference and the element sit at the same drain voltage.
 
 .. list-table:: Cell sizes (signoff lvs)
    :header-rows: 1

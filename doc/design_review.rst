@@ -31,7 +31,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The CI time budget does not close: the static bench took 75 to 135 s a sample on a 506-device netlist, which with 3 x 40 rows, 120 fault samples and seven corners is 48 to 63 minutes on 8 cores.
      - serious
      - The static bench must take 20 s or less a sample on the extracted netlist. The dynamic bench runs at tt only. Run times are tabled in core-minutes.
-     - The CI time table (doc/ci_time.rst) for the steps built so far. The static bench is open.
+     - The CI time table (CI time) for the steps built so far. The static bench is open.
    * - 5
      - The headroom table ignored the switch's body effect: with its source at VX, the switch needs 0.58 V at ss_hot and 0.63 V at ss_cold, so VX is 0.50 and 0.45 V.
      - moderate
@@ -46,7 +46,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 5 mV of the 50 mV over vdsat at ff_hot, and the source sits 8.5 mV (ss_hot) and 11.7 mV (ss_cold) under its vdsat, in the headroom tests of make test. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
      - moderate
      - lavik size applies the rule to both stacks at every corner. It chooses the lowest source gm/ID, the narrowest switch and a VCAS diode whose length and width put NS inside the windows of all corners, and refuses a specification where no such design exists. The source runs in strong inversion (gm/ID 5.5 at tt), so that its gate sits high enough for the reference cascode at ff_hot.
-     - Headroom tests of make test on the sized schematic, the sizing report's margins at every corner (doc/sizing.rst), rows ref_match and unit_current.
+     - Headroom tests of make test on the sized schematic, the sizing report's margins at every corner (Sizing, Result), rows ref_match and unit_current.
    * - 8
      - The VCAS loop can stay off at power-up. If the copy of the reference that feeds the VCAS branch is cascoded from VCAS, a state with no current at all exists, and every bench that forces 4 uA into IREF from a DC start rules it out.
      - serious
@@ -81,7 +81,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The plan's formula for one device's current error, sqrt(((gm/ID)^2 AVT^2 + AB^2) / (2 W L) + 2 (dW/W)^2 + 2 (dL/L)^2) / sqrt(2) with pair coefficients, halves the variance of the area terms. For the first-cut source at ff_cold with the fitted coefficients it gives 0.61 %, where one device of the 200-sample mirror Monte Carlo has 1.118 % / sqrt(2) = 0.79 %.
      - moderate
      - The characterisation states its convention once, as the pair variance (gm/ID)^2 AVT^2 / (W L) + AB^2 / (W L) + (AW/W)^2 + (AL/L)^2, and a single device as the pair sigma over sqrt(2). The sizing step must use it.
-     - Test pelgrom_predicts_ff_cold (1.104 % predicted for the pair against 1.118 % over 200 samples). lavik size uses the pair convention (doc/sizing.rst, step 4), and test size_predicts_sigma holds its sigma/I against a 200-sample Monte Carlo of the sized element and reference at ff_cold.
+     - Test pelgrom_predicts_ff_cold (1.104 % predicted for the pair against 1.118 % over 200 samples). lavik size uses the pair convention (Sizing, Method, step 4), and test size_predicts_sigma holds its sigma/I against a 200-sample Monte Carlo of the sized element and reference at ff_cold.
    * - 15
      - A source longer than the 10 um model range cannot be looked up, and a 1.0 % sigma/I at the headroom's gm/ID needs about 10.1 um. The density of a stack of two 5.06 um devices, scaled from the 5 um tables, jumps where the length passes 10 um, so the area of the sized source steps as well.
      - moderate

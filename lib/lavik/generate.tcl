@@ -46,7 +46,7 @@ namespace eval ::lavik::generate {
     variable columns 8
     variable pitch {440 260}
 
-    # settle bench step, from its accuracy run (doc/dac6.rst)
+    # settle bench step, chosen by its accuracy run (test settle_step_accuracy)
     variable settle_step 50p
 
     # busy bench: every element toggling on each clock of 10 ns for 2 us, then the two steps
