@@ -1,28 +1,37 @@
 source [file join $::harness::root tests sizing_benches.tcl]
 
-# settle bench at corners, four runs at a time, each measured by lavik settle
+# one deck at corners, four runs at a time, a run folder each
+proc bench_runs {deck corners tag} {
+    set runs {}
+    set folders {}
+    foreach corner $corners {
+        set folder [run_folder ${tag}_$corner]
+        ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck $corner]
+        lappend runs [list $folder list]
+        dict set folders $corner $folder
+    }
+    lavik::spice::run_all ihp-sg13g2 $runs 4
+    return $folders
+}
+
+# settle deck at corners, each run measured by lavik settle
+proc settle_measured {deck corners tag} {
+    set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
+    return [dict map {corner folder} [bench_runs $deck $corners $tag] {lavik::settle::measure $folder $band}]
+}
+
 proc settle_runs {corners {step {}}} {
     set deck [bench_deck settle_tb]
-    set tag {}
+    set tag settle
     if {$step ne ""} {
         set nominal "tran $::lavik::generate::settle_step 45n 0 $::lavik::generate::settle_step"
         if {[string first $nominal $deck] < 0} {
             error "the settle deck has no line '$nominal'"
         }
         set deck [string map [list $nominal "tran $step 45n 0 $step"] $deck]
-        set tag _$step
+        set tag settle_$step
     }
-    set runs {}
-    set folders {}
-    foreach corner $corners {
-        set folder [run_folder settle_$corner$tag]
-        ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck $corner]
-        lappend runs [list $folder list]
-        dict set folders $corner $folder
-    }
-    lavik::spice::run_all ihp-sg13g2 $runs 4
-    set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
-    return [dict map {corner folder} $folders {lavik::settle::measure $folder $band}]
+    return [settle_measured $deck $corners $tag]
 }
 
 proc dac6_sizing {} {
@@ -137,9 +146,7 @@ test busy_drift_by_hand {
         }
         set deck [string map [list $old $new] $deck]
     }
-    set folder [run_folder busy_short_tt]
-    ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck tt]
-    lavik::spice::run_all ihp-sg13g2 [list [list $folder list]] 1
+    set folder [dict get [bench_runs $deck tt busy_short] tt]
     set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
     set measured [lavik::settle::busy_measure $folder $band]
 
@@ -157,9 +164,7 @@ test busy_drift_by_hand {
 # the charge that the two switch gates kick through their overlap into the outputs
 
 test glitch_by_hand {
-    set folder [run_folder dynamic_tt]
-    ::lavik::write_file [file join $folder deck.sp] [corner_deck [bench_deck dynamic_tb] tt]
-    lavik::spice::run_all ihp-sg13g2 [list [list $folder list]] 1
+    set folder [dict get [bench_runs [bench_deck dynamic_tb] tt dynamic] tt]
     set code [catch {exec python3 [file join $::harness::root lib lavik dynamic.py] $folder} output]
     expect {$code == 0} "the dynamic post script failed: $output"
     set glitch [value [values $output] glitch_fvs]
@@ -197,20 +202,10 @@ test driver_eighth_survives {
     if {![regexp {dac6_unit_17} $deck]} {
         error "the faulted settle deck holds no element 17 of its own"
     }
-    set runs {}
-    set folders {}
-    foreach corner [dict keys [dict get $::dac6_spec corners]] {
-        set folder [run_folder settle_eighth_$corner]
-        ::lavik::write_file [file join $folder deck.sp] [corner_deck $deck $corner]
-        lappend runs [list $folder list]
-        dict set folders $corner $folder
-    }
-    lavik::spice::run_all ihp-sg13g2 $runs 4
-    set band [lavik::settle::spec_band [file join $::harness::root specs dac6.spec]]
+    set faulted [settle_measured $deck [dict keys [dict get $::dac6_spec corners]] settle_eighth]
     set scale [expr {0.15 / [dict get $::dac6_design driver_n w]}]
     set slowest 0.0
-    dict for {corner folder} $folders {
-        set measured [lavik::settle::measure $folder $band]
+    dict for {corner measured} $faulted {
         set settle [lavik::size::settling $::dac6_spec [dict get $::dac6_spec corners $corner] $::dac6_design $scale]
         puts [format "     %-8s faulted up %.3f down %.3f ns; predicted %.3f and %.3f ns" $corner \
             [dict get $measured up_ns] [dict get $measured down_ns] [dict get $settle fault_up] [dict get $settle fault_down]]

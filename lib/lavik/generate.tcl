@@ -382,10 +382,7 @@ proc ::lavik::generate::bench {record name seed target} {
             two_pin vsource.sym vvdd 0 300 VDD 0 "value=\"pwl(0 0 10u {vdd})\""
             two_pin bsource.sym bref 160 300 VDD IREF \
                 "VAR=i FUNC=\"$current * tanh(max(v(VDD) - v(IREF), 0) / 50m)\" m=1"
-            two_pin res.sym rloadp 480 300 IOUTP VDD "value=1k m=1"
-            two_pin capa.sym cloadp 640 300 IOUTP VDD "value=300f m=1"
-            two_pin res.sym rloadn 800 300 IOUTN VDD "value=1k m=1"
-            two_pin capa.sym cloadn 960 300 IOUTN VDD "value=300f m=1"
+            loads 480
             set control {
                 {tran 20n 20u}
                 {let iunit = (v(VDD) - v(IOUTP)) / 1k * 1e6}

@@ -202,6 +202,24 @@ proc ::lavik::settle::step {wave name start end} {
     return $largest
 }
 
+# ns from the edge to the later of the two outputs' last return into its band, and each output's
+# settled value
+proc ::lavik::settle::settling {wave direction edge band} {
+    variable outputs
+    variable settled_after
+    set last {}
+    set values {}
+    foreach output $outputs {
+        set value [value_at $wave $output [expr {$edge + $settled_after}] "the settled point of the $direction edge"]
+        dict set values $output $value
+        set exit [band_exit $wave $output $edge $value $band]
+        if {$exit ne "" && ($last eq "" || $exit > $last)} {
+            set last $exit
+        }
+    }
+    return [list [expr {$last eq "" ? 0.0 : ($last - $edge) * 1e9}] $values]
+}
+
 # half an LSB across the load
 proc ::lavik::settle::spec_band {path} {
     if {[catch {::lavik::spec::load $path} spec]} {
@@ -216,7 +234,6 @@ proc ::lavik::settle::spec_band {path} {
 proc ::lavik::settle::measure {folder band} {
     variable outputs
     variable biases
-    variable settled_after
     variable hold_after
     set fine [read_wave [file join $folder settle_fine.txt]]
     set hold_up [read_wave [file join $folder settle_hold_up.txt]]
@@ -226,16 +243,9 @@ proc ::lavik::settle::measure {folder band} {
     set figures {}
     set settled {}
     dict for {direction edge} $edges {
-        set last {}
-        foreach output $outputs {
-            set value [value_at $fine $output [expr {$edge + $settled_after}] "the settled point of the $direction edge"]
-            dict set settled $direction $output $value
-            set exit [band_exit $fine $output $edge $value $band]
-            if {$exit ne "" && ($last eq "" || $exit > $last)} {
-                set last $exit
-            }
-        }
-        dict set figures ${direction}_ns [expr {$last eq "" ? 0.0 : ($last - $edge) * 1e9}]
+        lassign [settling $fine $direction $edge $band] time values
+        dict set settled $direction $values
+        dict set figures ${direction}_ns $time
     }
 
     foreach direction {up down} wave [list $hold_up $hold_down] falling {0 1} {
@@ -271,7 +281,6 @@ proc ::lavik::settle::measure {folder band} {
 # drift is the mean of VLOW over the burst's last two clocks less VLOW before the burst
 proc ::lavik::settle::busy_measure {folder band} {
     variable busy_vectors
-    variable outputs
     set wave [read_wave [file join $folder busy.txt] $busy_vectors]
     set crossings [crossings $wave]
     set burst [lrange $crossings 0 end-2]
@@ -286,15 +295,7 @@ proc ::lavik::settle::busy_measure {folder band} {
 
     set figures {}
     foreach direction {up down} edge [list $up $down] {
-        set last {}
-        foreach output $outputs {
-            set value [value_at $wave $output [expr {$edge + $::lavik::settle::settled_after}] "the settled point of the $direction edge"]
-            set exit [band_exit $wave $output $edge $value $band]
-            if {$exit ne "" && ($last eq "" || $exit > $last)} {
-                set last $exit
-            }
-        }
-        dict set figures busy_${direction}_ns [expr {$last eq "" ? 0.0 : ($last - $edge) * 1e9}]
+        dict set figures busy_${direction}_ns [lindex [settling $wave $direction $edge $band] 0]
     }
 
     set quiet_end [lindex $burst 0 0]

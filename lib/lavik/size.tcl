@@ -162,24 +162,11 @@ proc ::lavik::size::source_at {spec corner source ns} {
     return [at_current $nmos $corner $source [unit_current $spec] $ns 0]
 }
 
-proc ::lavik::size::diode_at {spec corner diode} {
-    variable nmos
-    set vgs 0.5
-    for {set step 0} {$step < 40} {incr step} {
-        set point [at_current $nmos $corner $diode [unit_current $spec] $vgs 0]
-        if {abs([dict get $point vgs] - $vgs) < 1e-5} {
-            return $point
-        }
-        set vgs [dict get $point vgs]
-    }
-    fail "the VCAS diode does not converge at [dict get $corner name]"
-}
-
 # NS from VCAS through the element cascode, NREF through the reference cascode
 proc ::lavik::size::stack {spec corner design} {
     set switch [switch_point $spec $corner [dict get $design switch]]
     set vx [dict get $switch vx]
-    set diode [diode_at $spec $corner [dict get $design vcas_diode]]
+    set diode [diode_vgs $::lavik::size::nmos $corner [dict get $design vcas_diode] [unit_current $spec]]
     set vcas [dict get $diode vgs]
 
     set ns 0.3
@@ -614,16 +601,11 @@ proc ::lavik::size::bias_lines_at {spec corner design} {
     set vlow [dict get $quiet vlow]
     set swing [expr {$vdd - $vlow}]
 
-    # the off-going gate: switch gate and the drains of both drivers
     set stack [stack $spec $corner $design]
-    set switch [dict get $stack switch]
-    set switch_width [dict get $design switch w]
-    set pull_n [dict get $design driver_n]
-    set pull_p [dict get $design driver_p]
-    set sink_point [look $nmos $corner -l [dict get $pull_n l] -vds [clamp [expr {0.5 * $swing}] 0.05 1.32] -vsb [clamp $vlow 0 1.1] -vgs $swing]
-    set source_point [look $pmos $corner -l [dict get $pull_p l] -vds [clamp [expr {0.5 * $swing}] 0.05 1.32] -vsb 0 -vgs $vdd]
-    set node [expr {[dict get $switch cggw] * $switch_width + [dict get $sink_point cddw] * [dict get $pull_n w]
-        + [dict get $source_point cddw] * [dict get $pull_p w]}]
+    set caps [switch_caps $design $stack]
+    dict with caps {}
+    lassign [off_gate $corner $gate [dict get $design driver_n] [dict get $design driver_p] $vdd $vlow \
+        [expr {0.5 * $swing}]] node
     set charge [expr {$node * $swing}]
     set average [expr {$elements * $charge * [dict get $spec sample_rate] * 1e-3}]
 
@@ -640,9 +622,7 @@ proc ::lavik::size::bias_lines_at {spec corner design} {
     # cascodes' gate-drain charge, and VBN follows VCAS through MRC divided by the reference's gain
     set cascode [dict get $stack cascode]
     set cascode_width [dict get $design cascode w]
-    set gate_source [expr {([dict get $switch cggw] - [dict get $switch cgdw]) * $switch_width}]
-    set cx [expr {[dict get $cascode cddw] * $cascode_width + $gate_source
-        + 2 * [dict get $switch cddw] * $switch_width}]
+    set gate_source [expr {$gate - $gate_drain}]
     set vx_step [expr {$gate_source * $swing / $cx}]
     set vcas [dict get $stack vcas]
     set vcas_line [expr {$elements * [dict get $cascode cggw] * $cascode_width
@@ -789,6 +769,31 @@ proc ::lavik::size::drive {device corner shape vgs vds vsb} {
     return [list [expr {[dict get $point idw] * [dict get $shape w]}] $point]
 }
 
+# capacitances in fF of the on switch at VX, and of VX itself: cascode drain, switch sources and the
+# on switch's gate-source capacitance; gain is (gm + gmb) / gds of the on switch
+proc ::lavik::size::switch_caps {design stack} {
+    set switch [dict get $stack switch]
+    set width [dict get $design switch w]
+    set gate_drain [expr {[dict get $switch cgdw] * $width}]
+    set drain [expr {[dict get $switch cddw] * $width}]
+    set gate [expr {[dict get $switch cggw] * $width}]
+    set cx [expr {[dict get $stack cascode cddw] * [dict get $design cascode w] + ($gate - $gate_drain) + 2 * $drain}]
+    set gain [expr {([dict get $switch gmid] + [dict get $switch gmbid]) / [dict get $switch gdsid]}]
+    return [dict create gate $gate gate_drain $gate_drain drain $drain cx $cx gain $gain]
+}
+
+# the off-going gate node in fF (switch gate and both driver drains) with the drivers at VDS vds,
+# and the currents in uA that pull it down to VLOW and up to VDD
+proc ::lavik::size::off_gate {corner gate pull_n pull_p vdd vlow vds} {
+    variable nmos
+    variable pmos
+    lassign [drive $nmos $corner $pull_n [expr {$vdd - $vlow}] $vds $vlow] sink sink_point
+    lassign [drive $pmos $corner $pull_p $vdd $vds 0] source source_point
+    set node [expr {$gate + [dict get $sink_point cddw] * [dict get $pull_n w]
+        + [dict get $source_point cddw] * [dict get $pull_p w]}]
+    return [list $node $sink $source]
+}
+
 # capacitances in fF, currents in uA and times in ns
 proc ::lavik::size::settling {spec corner design {scale 1.0}} {
     variable nmos
@@ -801,14 +806,8 @@ proc ::lavik::size::settling {spec corner design {scale 1.0}} {
     # the on switch, a common-gate stage of gain A = (gm + gmb) / gds, shows the capacitance of
     # VX at its drain divided by A
     set stack [stack $spec $corner $design]
-    set switch [dict get $stack switch]
-    set cascode [dict get $stack cascode]
-    set width [dict get $design switch w]
-    set gate_drain [expr {[dict get $switch cgdw] * $width}]
-    set drain [expr {[dict get $switch cddw] * $width}]
-    set gate [expr {[dict get $switch cggw] * $width}]
-    set cx [expr {[dict get $cascode cddw] * [dict get $design cascode w] + ($gate - $gate_drain) + 2 * $drain}]
-    set gain [expr {([dict get $switch gmid] + [dict get $switch gmbid]) / [dict get $switch gdsid]}]
+    set caps [switch_caps $design $stack]
+    dict with caps {}
     set cdac [expr {$elements * ($drain + $cx / $gain)}]
     set total [expr {[dict get $spec load_capacitance] + $cdac}]
     set tau [expr {$load * $total * 1e-6}]
@@ -827,10 +826,7 @@ proc ::lavik::size::settling {spec corner design {scale 1.0}} {
     foreach {name factor} [list nominal 1.0 eighth $scale] {
         set pull_n [dict replace $down_shape w [expr {[dict get $down_shape w] * $factor}]]
         set pull_p [dict replace $up_shape w [expr {[dict get $up_shape w] * $factor}]]
-        lassign [drive $nmos $corner $pull_n $swing [expr {0.75 * $swing}] $vlow] sink sink_point
-        lassign [drive $pmos $corner $pull_p $vdd [expr {0.75 * $swing}] 0] source source_point
-        set node [expr {$gate + [dict get $sink_point cddw] * [dict get $pull_n w]
-            + [dict get $source_point cddw] * [dict get $pull_p w]}]
+        lassign [off_gate $corner $gate $pull_n $pull_p $vdd $vlow [expr {0.75 * $swing}]] node sink source
         set fall($name) [expr {$node * 0.5 * $swing / $sink}]
         set rise($name) [expr {$node * 0.5 * $swing / $source}]
     }
