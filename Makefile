@@ -5,7 +5,7 @@ SIZING := designs/$(CELL)/sizing.tcl
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup sizing schematics netlists layout tables plots signoff test clean
+.PHONY: all setup sizing schematics netlists layout tables plots elements signoff test clean
 
 all: netlists layout tables plots
 
@@ -34,10 +34,15 @@ $(TABLES): lib/lavik/spice.tcl lib/lavik/tables.tcl lib/lavik/pelgrom.tcl | setu
 plots: tables
 	$(LAVIK) plot
 
+# the static bench under Monte Carlo on the schematic, and its element currents
+elements: netlists
+	signoff sim signoff/$(CELL).toml static --schematic --samples 40
+	$(LAVIK) elements $(CELL)
+
 signoff: all
 	signoff run signoff/$(CELL).toml
 
-test: netlists tables
+test: netlists tables elements
 	tclsh tests/all.tcl
 
 clean:

@@ -144,7 +144,7 @@ The output is lowest at full scale and at the lowest supply (0.80 V). The source
 Benches
 -------
 
-The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks. The unit and startup benches feed dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP. The settle, ramp, busy and dynamic benches hold the whole dac6. Every bench drives IREF with an ideal 4 uA from VDD and loads each output it does not hold with 1 kohm in parallel with 300 fF to VDD.
+The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks. The unit and startup benches feed dac6_bias and one dac6_unit from {vdd}, with the element bit at VDD, so the element is steered to IOUTP. The static, settle, ramp, busy and dynamic benches hold the whole dac6. Every bench drives IREF with an ideal 4 uA from VDD and loads each output it does not hold with 1 kohm in parallel with 300 fF to VDD.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +167,29 @@ The benches are xschem testbenches in xschem/, netlisted to plain ngspice decks.
    * - busy
      - every bit toggling on each 10 ns clock for 2 us, then 0 to 63 at 2025 ns and back at 2045 ns
      - busy_up_ns and busy_down_ns, as up_ns and down_ns after the burst. vlow_drift_mv, the mean of VLOW over the burst's last two clocks less VLOW before it
+   * - static
+     - codes 0 to 63 as a thermometer code, each a DC solution; then code 63 with IOUTP 5 mV lower and 5 mV higher
+     - the differential current Id(k) = I(IOUTP) - I(IOUTN) through the loads and LSB = (Id(63) - Id(0)) / 63. inl_lsb and dnl_lsb, the largest magnitudes of INL(k) = (Id(k) - Id(0)) / LSB - k and DNL(k) = (Id(k) - Id(k-1)) / LSB - 1. inl_se_lsb, the same INL on I(IOUTP) alone. ifs_ua, I(IOUTP) at code 63. ielem_0 to ielem_62 (uA), the step of I(IOUTP) from code K to K + 1, and iunit_ua, which is ielem_31. rout_mohm, the 10 mV between the two shifted points over the change of I(IOUTP)
    * - dynamic
      - a record of 64 codes at the 10 ns clock, a sine of 5 cycles at 0.9 of full scale, each code taken by data-weighted averaging from the element after the last one used; then code 31 and, 40 ns later, code 32
      - sfdr_db, from the FFT of the differential output sampled 9 ns after each clock edge. glitch_fvs, the area between the differential output and an ideal step from 31 to 32 over 10 ns after the edge
+
+Static bench
+------------
+
+The static bench is the one that Monte Carlo repeats, so its run time sets much of CI. The plan's method, one cold operating point, the bias nodes and every VX written back as nodesets and one operating point a code, took 143 s a sample at tt on this schematic (scratch run of 21 December 2026, not kept): 34 of the 64 codes fell back to gmin stepping, because each operating point starts every element's inverter and driver outputs (DB, GP, GN) at 0 V, and from there Newton does not find the switches' state. Nodesets on those nodes cut an operating point to 18 iterations, but they differ from code to code, and each reset that rewrites them costs 2.3 s.
+
+The bench therefore walks the codes in one nested DC sweep, ``dc vforce 1 0 -1 vcode 0 65 1``, so that every point starts from the solution before it:
+
+- A cold operating point at code 0 gives the voltages of the bias cell's nets and of every element's VX. The write-back lines, a pair a node, set the hold source of each (``alter vtx5vx dc = ...``).
+- At each code the force level is first 1. Then B sources pull DB, GP and GN of every element to their levels for that code (GP at VDD and GN at VLOW for a bit at 1) and VX and the bias nets to their written-back values, each through 1 S.
+- Then the force level is 0, where every hold source carries exactly no current, and the point is the circuit's own solution at that code. Only these points are read.
+
+The holds are weighted by (3 - 2 f) f^2 of the force level f, which is flat at 0 and 1. A step of f then enters Newton's first iteration as no current, which at ss_hot otherwise threw VX far enough to leave both switches off and fell back to gmin stepping at every code. The solver is KLU with a relative tolerance of 1e-6, a voltage tolerance of 1 nV and a current tolerance of 10 fA: at the default voltage tolerance of 1 uV the outputs stop within 2 uV, which is 2.8e-4 LSB. One run takes 12 to 13 s alone on one thread and about 16 s with eight runs at a time (CI time).
+
+The bench agrees with two separate cold operating points within 5e-8 LSB at codes 17 and 45 of one sample, and with the sparse solver within 9e-7 LSB in every figure of that sample (test static_against_operating_points). Its INL and DNL arithmetic gives the hand-computed figures of 63 ideal unequal currents within 1e-6 LSB, with the worst code first and last and of each sign, and reads 0.2524 LSB for one element 1.03 uA high (test static_arithmetic_by_hand). ifs_ua at tt lies 0.11 % below 63 times the unit bench's current, which is measured at a 25 mV lower output, and rout_mohm lies 0.3 % from the impedance of an ac run at code 63 (tests static_full_scale_by_unit and static_rout_by_ac).
+
+``lavik elements dac6`` reads the runs that ``signoff sim signoff/dac6.toml static --schematic --samples 40`` leaves in build/signoff/dac6.sim.static/spec/static and writes build/elements/dac6_CORNER.txt, one line of the 63 element currents for the nominal run and for each sample. ``make elements`` runs both. It fails on a missing run log, on a log with fewer than 63 element currents or one that is no number, and on samples that are not numbered 1 to N.
 
 Limits
 ------
@@ -195,7 +215,7 @@ These rows of the project hold at all seven corners of the specification, after 
      - startup.iunit_ua
      - 3.88 to 4.12 uA
 
-The rows settle_up and settle_down (at most 5 ns) and startup_full_scale (226.8 to 277.2 uA) of the specification hold on the schematic of dac6 at all seven corners. Their extracted items wait for the layout of dac6. The project's rows busy_up and busy_down hold the same 5 ns after 2 us of every element toggling at 100 MS/s, at tt, ss_cold and ff_hot. The stretch rows sfdr and glitch_area are printed at tt and gate nothing.
+The rows sigma_unit (at most 1 %), inl and dnl (at most 0.25 LSB) of the specification hold on the schematic of dac6 over 40 samples at tt, ss_hot and ff_cold, and full_scale (226.8 to 277.2 uA) at all seven corners; output_resistance is printed. The project's row dnl_nominal holds the 0.25 LSB of dnl at all seven corners without mismatch: it catches one unit source with L halved in 7 runs, where the row under Monte Carlo would take 120. The rows settle_up and settle_down (at most 5 ns) and startup_full_scale (226.8 to 277.2 uA) of the specification hold on the schematic of dac6 at all seven corners. Their extracted items wait for the layout of dac6. The project's rows busy_up and busy_down hold the same 5 ns after 2 us of every element toggling at 100 MS/s, at tt, ss_cold and ff_hot. The stretch rows sfdr and glitch_area are printed at tt and gate nothing.
 
 The settle bench's wave files are measured by ``lavik settle``, which the sign-off configuration runs after each run of the deck. The fine transient steps at most 50 ps with a relative tolerance of 1e-4. That step was chosen by an accuracy run (test settle_step_accuracy), which moved the settling at ss_hot by 2.5 ps up and 0.9 ps down at a step of 12.5 ps, against the 20 ps allowed.
 

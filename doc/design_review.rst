@@ -16,7 +16,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The sigma/I row takes element 31 against the reference, while the plan sized one device against the mean at tt. The first-cut source (1.9/8 um at 4 uA) mirrored from one equal device gave 0.94 % at tt and 1.10 % at ff_cold over 40 samples, where the plan predicted 0.64 %. The width offset and the higher gm/ID at ff_cold were left out.
      - serious
      - The reference is four unit sources, two in series and two in parallel, so the row measures 1.12 sigma_d. The source is sized for sqrt(sigma_d^2 + sigma_ref^2) with the width and length terms, at ff_cold, for 0.70 %.
-     - dac6_bias holds the four-unit reference. The fitted Pelgrom model against a 200-sample Monte Carlo of the first-cut source at ff_cold (test pelgrom_predicts_ff_cold). The sizing step and the sigma_unit row with the static bench (both open).
+     - dac6_bias holds the four-unit reference. The fitted Pelgrom model against a 200-sample Monte Carlo of the first-cut source at ff_cold (test pelgrom_predicts_ff_cold). The sigma_unit row on the schematic at tt, ss_hot and ff_cold over 40 samples each, and test static_sigma_predicted, which holds the sizing's sigma/I within 30 % of those rows at each corner. The extracted item waits for the layout of dac6 (open).
    * - 2
      - An opened drain strap on one element leaves 62 x 4 uA = 248 uA, inside the full-scale row, so a fault entry against full scale catches nothing.
      - serious
@@ -31,7 +31,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - The CI time budget does not close: the static bench took 75 to 135 s a sample on a 506-device netlist, which with 3 x 40 rows, 120 fault samples and seven corners is 48 to 63 minutes on 8 cores.
      - serious
      - The static bench must take 20 s or less a sample on the extracted netlist. The dynamic bench runs at tt only. Run times are tabled in core-minutes.
-     - The CI time table (CI time) for the steps built so far. The static bench is open.
+     - The static bench walks the codes in one DC sweep, holding and releasing the logic nodes at each code, and takes 12 to 13 s a sample on one thread at tt, ss_hot and ff_cold on the schematic (dac6, Static bench). The plan's nodeset method took 143 s a sample on this schematic. The CI time table (CI time). The time on the extracted netlist waits for the layout of dac6 (open).
    * - 5
      - The headroom table ignored the switch's body effect: with its source at VX, the switch needs 0.58 V at ss_hot and 0.63 V at ss_cold, so VX is 0.50 and 0.45 V.
      - moderate
@@ -41,7 +41,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - No step wrote the element currents that the views and the loop study read.
      - moderate
      - The static bench prints ielem_0 to ielem_62, and lavik elements runs it on the schematic and the extracted netlist.
-     - The static bench and lavik elements (open).
+     - The static bench prints ielem_0 to ielem_62, and lavik elements writes them for the nominal run and each of the 40 samples at tt, ss_hot and ff_cold into build/elements (tests elements_written and elements_refuses). The run on the extracted netlist waits for the layout of dac6 (open).
    * - 7
      - The cascode rule cannot hold for the reference and the element together. The reference cascode's drain sits at the source gate voltage, which is lowest at ff_hot, while the element's cascode is tightest under VX at ss. With the first-cut sizes the reference cascode keeps 5 mV of the 50 mV over vdsat at ff_hot, and the source sits 8.5 mV (ss_hot) and 11.7 mV (ss_cold) under its vdsat, in the headroom tests of make test. A source of lower gm/ID raises the gate voltage but takes the same amount from the element at ss_hot.
      - moderate
@@ -76,7 +76,7 @@ The plan of dac6 was reviewed before design work started, by reviewers who had n
      - CI time does not close on 2 cores: 240 static samples at up to 26 s and 21 settle runs at 186 s of processor time are at least 165 core-minutes, 21 minutes on 8 cores and 83 on 2.
      - moderate
      - The L-halved fault is caught by a DNL row without mismatch at seven corners. The settle bench's time step is chosen by an accuracy run. Times are tabled for 8 and 2 cores, and no row, corner or sample is dropped.
-     - The CI time table and the CI run, for the steps built so far. Test settle_step_accuracy chose the settle bench's step of 50 ps at a relative tolerance of 1e-4, which takes about 50 s a corner on one thread instead of 186 s of processor time at a fixed 5 ps step.
+     - The project row dnl_nominal and its fault entry unit_l_halved, which fails it at the seven corners with 7 static runs. The CI time table and the CI run. Test settle_step_accuracy chose the settle bench's step of 50 ps at a relative tolerance of 1e-4, which takes about 50 s a corner on one thread instead of 186 s of processor time at a fixed 5 ps step.
    * - 14
      - The plan's formula for one device's current error, sqrt(((gm/ID)^2 AVT^2 + AB^2) / (2 W L) + 2 (dW/W)^2 + 2 (dL/L)^2) / sqrt(2) with pair coefficients, halves the variance of the area terms. For the first-cut source at ff_cold with the fitted coefficients it gives 0.61 %, where one device of the 200-sample mirror Monte Carlo has 1.118 % / sqrt(2) = 0.79 %.
      - moderate

@@ -1,3 +1,18 @@
+proc bench_deck {name} {
+    set path [file join $::harness::root build netlist $name.spice]
+    if {![file exists $path]} {
+        error "$path is missing: run make netlists"
+    }
+    return [read_file $path]
+}
+
+proc with_control {deck control} {
+    if {![regsub {(?wi)^\.control$.*^\.endc$} $deck ".control\n$control\n.endc" result]} {
+        error "the deck has no .control block"
+    }
+    return $result
+}
+
 # process vdd temp
 proc corner_point {corner} {
     set corners {
@@ -254,4 +269,20 @@ proc record_design {record} {
             ng [dict get $sizes ng] series [dict get $sizes series]]
     }
     return $design
+}
+
+# the project with a fault patch applied, generated and netlisted in build/tests/fault_copy
+proc faulted_copy {patch} {
+    set copy [file join $::harness::root build tests fault_copy]
+    file delete -force $copy
+    file mkdir $copy
+    foreach part {bin lib designs specs} {
+        file copy [file join $::harness::root $part] $copy
+    }
+    if {[catch {exec patch -p1 -d $copy -i [file join $::harness::root $patch]} message]} {
+        error "$patch does not apply: $message"
+    }
+    exec [file join $copy bin lavik] generate dac6 2>@1
+    exec [file join $copy bin lavik] netlist dac6 2>@1
+    return $copy
 }

@@ -1,17 +1,4 @@
-proc bench_deck {name} {
-    set path [file join $::harness::root build netlist $name.spice]
-    if {![file exists $path]} {
-        error "$path is missing: run make netlists"
-    }
-    return [read_file $path]
-}
-
-proc with_control {deck control} {
-    if {![regsub {(?wi)^\.control$.*^\.endc$} $deck ".control\n$control\n.endc" result]} {
-        error "the deck has no .control block"
-    }
-    return $result
-}
+source [file join $::harness::root tests sizing_benches.tcl]
 
 proc with_bias {deck netlist} {
     if {![regsub {(?wi)^\.subckt dac6_bias .*?^\.ends} $deck [string trim $netlist] result]} {

@@ -181,20 +181,6 @@ test glitch_by_hand {
 # element 17 with its drivers at one finger (tests/faults/driver_eighth.patch) on the schematic at every
 # corner, beside the sizing's prediction; the 5 ns rows are expected to hold, so the fault survives
 
-proc faulted_copy {patch} {
-    set copy [file join $::harness::root build tests fault_copy]
-    file delete -force $copy
-    file mkdir $copy
-    foreach part {bin lib designs specs} {
-        file copy [file join $::harness::root $part] $copy
-    }
-    if {[catch {exec patch -p1 -d $copy -i [file join $::harness::root $patch]} message]} {
-        error "$patch does not apply: $message"
-    }
-    exec [file join $copy bin lavik] generate dac6 2>@1
-    exec [file join $copy bin lavik] netlist dac6 2>@1
-    return $copy
-}
 
 test driver_eighth_survives {
     set copy [faulted_copy tests/faults/driver_eighth.patch]

@@ -1,6 +1,6 @@
 namespace eval ::lavik::generate {
     variable kit ihp-sg13g2
-    variable benches {unit_tb startup_tb settle_tb ramp_tb busy_tb dynamic_tb}
+    variable benches {unit_tb startup_tb settle_tb ramp_tb busy_tb dynamic_tb static_tb}
 
     variable directions {
         dac6_unit {VDD inout VSS inout VBN in VCAS in VLOW in D in IOUTP out IOUTN out}
@@ -40,6 +40,9 @@ namespace eval ::lavik::generate {
         dynamic_tb {
             xdac dac6 {VDD VDD VSS 0 IREF IREF D B IOUTP IOUTP IOUTN IOUTN}
         }
+        static_tb {
+            xdac dac6 {VDD VDD VSS 0 IREF IREF D B IOUTP IOUTP IOUTN IOUTN}
+        }
     }
 
     # the block's elements in a grid, the bias cell to their left
@@ -58,6 +61,16 @@ namespace eval ::lavik::generate {
     variable cycles 5
     variable amplitude 0.9
     variable sample_delay 9e-9
+
+    # static bench: a nested dc sweep, each code first with the elements' logic nodes, VX and the bias
+    # nodes held and then released, so that Newton starts every code next to its answer (doc/dac6.rst)
+    # logic nodes of dac6_unit with their levels at bit 1 and bit 0
+    variable logic {DB {0 {{vdd}}} GP {{{vdd}} v(xdac.vlow)} GN {v(xdac.vlow) {{vdd}}}}
+    # output shift of the two points past code 63 that give rout_mohm
+    variable rout_shift 5m
+    # the hold weight of the force level f, flat at f = 0 and f = 1 so that no step
+    # of f enters Newton's first iteration as a current
+    variable hold {(3 - 2 * v(force)) * v(force) * v(force)}
 
     variable script {}
     variable symbols {}
@@ -442,6 +455,19 @@ proc ::lavik::generate::bench {record name seed target} {
                 set redirect >>
             }
         }
+        static_tb {
+            two_pin vsource.sym vvdd 0 300 VDD 0 "value={vdd}"
+            two_pin isource.sym iref 160 300 VDD IREF "value=$current"
+            two_pin vsource.sym vcode 320 300 CODE 0 value=0
+            two_pin vsource.sym vforce 480 300 FORCE 0 value=0
+            static_loads 640
+            set elements [::lavik::topology::elements $record]
+            for {set index 0} {$index < $elements} {incr index} {
+                two_pin bsource.sym bb$index [expr {160 * ($index % 16)}] [expr {600 + 120 * ($index / 16)}] B$index 0 \
+                    "VAR=v FUNC=\"v(code) > $index.5 ? {vdd} : 0\" m=1"
+            }
+            lassign [static_lines $record] params control
+        }
         ramp_tb {
             two_pin vsource.sym vvdd 0 300 VDD 0 "value=\"pwl(0 0 10u {vdd})\""
             two_pin bsource.sym bref 160 300 VDD IREF \
@@ -534,6 +560,99 @@ proc ::lavik::generate::dynamic_waves {record} {
     set setup [list period $clock samples $samples cycles $cycles start [expr {5e-9 + $sample_delay}] \
         glitch_edge $glitch_edge]
     return [list $waves $setup $end]
+}
+
+# static bench: the loads with an ammeter each, and on IOUTP the shift of the two points past code 63
+proc ::lavik::generate::static_loads {x} {
+    variable rout_shift
+    foreach output {IOUTP IOUTN} {
+        set name [string tolower [string range $output 4 end]]
+        set load L[string toupper $name]
+        two_pin res.sym rload$name $x 300 VDD $load "value=1k m=1"
+        two_pin capa.sym cload$name [expr {$x + 160}] 300 $output VDD "value=300f m=1"
+        if {$output eq "IOUTP"} {
+            two_pin vsource.sym vm$name [expr {$x + 320}] 300 $load SP value=0
+            two_pin bsource.sym bshift [expr {$x + 320}] 420 SP $output \
+                "VAR=v FUNC=\"v(code) > 64.5 ? -$rout_shift : (v(code) > 63.5 ? $rout_shift : 0)\" m=1"
+        } else {
+            two_pin vsource.sym vm$name [expr {$x + 320}] 300 $load $output value=0
+        }
+        incr x 480
+    }
+}
+
+# static bench nets of the block's bias cell and of every element's VX, in the bench's names
+proc ::lavik::generate::static_nodes {record} {
+    set bias {}
+    foreach device [::lavik::topology::devices $record dac6_bias] {
+        foreach net [lrange $device 6 end] {
+            if {$net ni {VDD VSS} && ![string match *_* $net] && $net ni $bias} {
+                lappend bias $net
+            }
+        }
+    }
+    set nodes {}
+    foreach net $bias {
+        if {$net eq "IREF"} {
+            lappend nodes iref
+        } elseif {$net in [::lavik::topology::ports dac6_bias]} {
+            lappend nodes xdac.[string tolower $net]
+        } else {
+            lappend nodes xdac.xbias.[string tolower $net]
+        }
+    }
+    for {set index 0} {$index < [::lavik::topology::elements $record]} {incr index} {
+        lappend nodes xdac.x$index.vx
+    }
+    return $nodes
+}
+
+# static bench: the hold sources, the write-back of their targets and the control lines
+proc ::lavik::generate::static_lines {record} {
+    variable logic
+    variable hold
+    set elements [::lavik::topology::elements $record]
+    set params {}
+    set writeback {}
+    foreach node [static_nodes $record] {
+        set name [string map {xdac. {} . {}} $node]
+        lappend params "vt$name t$name 0 0" "bh$name 0 $node i = $hold * (v(t$name) - v($node))"
+        lappend writeback "let wb = v($node)" "alter vt$name dc = \$&wb"
+    }
+    for {set index 0} {$index < $elements} {incr index} {
+        foreach {net levels} $logic {
+            lassign $levels high low
+            set node xdac.x$index.[string tolower $net]
+            lappend params "bh$index[string tolower $net] 0 $node i = $hold * ((v(code) > $index.5 ? $high : $low) - v($node))"
+        }
+    }
+    lappend params {.options klu reltol=1e-6 vntol=1e-9 abstol=1e-14}
+
+    # codes 0 to 63, then 64 and 65 with the output shifted down and up; each code held, then released
+    set last [expr {$elements + 2}]
+    set control [list {set num_threads=1} op {*}$writeback "dc vforce 1 0 -1 vcode 0 $last 1" \
+        "let ipos = vector([expr {$last + 1}])" "let ineg = vector([expr {$last + 1}])" "let vpos = vector([expr {$last + 1}])" \
+        {let k = 0} "dowhile k < [expr {$last + 1}]" {  let ipos[k] = i(vmp)[2 * k + 1]} {  let ineg[k] = i(vmn)[2 * k + 1]} \
+        {  let vpos[k] = v(ioutp)[2 * k + 1]} {  let k = k + 1} end \
+        "let codes = vector([expr {$elements + 1}])" \
+        "let id = ipos\[0,$elements\] - ineg\[0,$elements\]" \
+        "let lsb = (id\[$elements\] - id\[0\]) / $elements" \
+        {let inl = (id - id[0]) / lsb - codes} \
+        "let dnl = (id\[1,$elements\] - id\[0,[expr {$elements - 1}]\]) / lsb - 1" \
+        "let lsb_se = (ipos\[$elements\] - ipos\[0\]) / $elements" \
+        "let inl_se = (ipos\[0,$elements\] - ipos\[0\]) / lsb_se - codes" \
+        {let inl_lsb = vecmax(abs(inl))} {let dnl_lsb = vecmax(abs(dnl))} {let inl_se_lsb = vecmax(abs(inl_se))} \
+        "let ifs_ua = ipos\[$elements\] * 1e6" \
+        "let iunit_ua = (ipos\[[expr {$elements / 2 + 1}]\] - ipos\[[expr {$elements / 2}]\]) * 1e6" \
+        "let rout_mohm = (vpos\[[expr {$elements + 2}]\] - vpos\[[expr {$elements + 1}]\]) / (ipos\[[expr {$elements + 2}]\] - ipos\[[expr {$elements + 1}]\]) / 1e6" \
+        {print inl_lsb dnl_lsb ifs_ua iunit_ua inl_se_lsb rout_mohm}]
+    set names {}
+    for {set index 0} {$index < $elements} {incr index} {
+        lappend control "let ielem_$index = (ipos\[[expr {$index + 1}]\] - ipos\[$index\]) * 1e6"
+        lappend names ielem_$index
+    }
+    lappend control "print [join $names]"
+    return [list $params $control]
 }
 
 # 1 kohm in parallel with 300 fF from each output to VDD

@@ -12,7 +12,8 @@ namespace eval ::lavik {
   lookup DEVICE CORNER TEMP -l UM -vds V -vsb V (-vgs V | -gmid 1/V | -idw uA/um)
                                    one point of the device tables
   plot                             gm/ID against ID/W at tt into build/plots
-  settle [--spec FILE | --band V] [FOLDER]  figures of a settle bench run folder, by default $SIGNOFF_DIR}
+  settle [--spec FILE | --band V] [FOLDER]  figures of a settle bench run folder, by default $SIGNOFF_DIR
+  elements CELL [FOLDER]           element currents of the static bench's runs into build/elements}
 }
 
 proc ::lavik::say {text} {
@@ -101,6 +102,13 @@ proc ::lavik::main {arguments} {
         }
         settle {
             settle::run $arguments
+        }
+        elements {
+            if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+                error $usage
+            }
+            lassign $arguments cell folder
+            elements::run [record_of $cell] $folder
         }
         default {
             error $usage

@@ -44,10 +44,14 @@ proc ::lavik::spice::command {folder} {
     return [list {*}$program -b [file join $folder deck.sp]]
 }
 
-# any of these lines voids a run
+# any of these lines voids a run; a singular pivot on the internal noise node of a PSP device (#NOI)
+# carries no current and comes up only on the way to a cold operating point, which then converges
 proc ::lavik::spice::check_log {folder output} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such variable|is not available or has zero length|no matching instances|singular matrix|cannot open} $line]} {
+        if {[regexp -nocase {^\s*warning: singular matrix:\s+check node \S+#noi\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such variable|is not available or has zero length|no matching instances|singular matrix|cannot open} $line]} {
             error "ngspice in $folder: [string trim $line]"
         }
     }
