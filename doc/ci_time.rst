@@ -1,7 +1,7 @@
 CI time
 =======
 
-CI runs every step of this release in about 35 minutes on the 8-core machine. The whole .ci/run of commit 9a14f4a on a fresh clone with an empty HOME took 2,088 s of wall time and 98.1 core-minutes (user plus system time, /usr/bin/time). The tables below give each step's time and each bench's time a run, measured on that machine with one ngspice thread a run.
+CI runs every step of this release in about 50 minutes on the 8-core machine. The whole .ci/run of commit cf78478 on a fresh clone with an empty HOME took 2,971 s of wall time and 192.3 core-minutes (user plus system time, /usr/bin/time). The tables below give each bench's time a run, with one ngspice thread a run, and each step's wall time in that CI run, read from the times of the files each step wrote.
 
 .. list-table:: Bench runs, one thread each, on the schematic
    :header-rows: 1
@@ -10,10 +10,14 @@ CI runs every step of this release in about 35 minutes on the 8-core machine. Th
      - Analysis
      - Run (s)
      - Runs in CI
+   * - static
+     - a cold operating point, then a nested DC sweep of 132 points
+     - 12.5 alone (tt, one sample); 13 to 17 with eight at a time (tt, ss_hot, ff_cold), 16 on average over 127 runs
+     - 127 in make elements, 127 in the signoff run, 7 for the L-halved fault, 6 in the tests
    * - settle
      - 45 ns at a step of 50 ps, then two holds of 210 and 230 ns at 1 ns
      - 40 to 48 (tt, ss_hot, ff_hot)
-     - 7 in the signoff run, 3 in the prediction tests, 1 more for the accuracy run, 7 with the driver fault
+     - 7 in the signoff run, 3 in the prediction tests, 1 more for the accuracy run, 7 in test driver_eighth_survives, 14 for the driver fault entries
    * - settle, accuracy run
      - as settle at a step of 12.5 ps, ss_hot
      - 107
@@ -35,42 +39,37 @@ CI runs every step of this release in about 35 minutes on the 8-core machine. Th
      - 18 (tt)
      - 7 in the signoff run
 
-The settle runs were timed three at a time on an otherwise idle machine, the others alone, all from the netlists of this release. The settle step was chosen by the accuracy run (test settle_step_accuracy), which found 2.5 ps up and 0.9 ps down between 50 ps and 12.5 ps at ss_hot. A fixed step of 5 ps took 197 s a run on one thread.
+The static times come from the runs of ``make elements`` of commit cf78478 (the nominal runs at tt, ss_hot and ff_cold took 17, 17 and 13 s among eight at a time) and from a scratch run of sample 20 at tt alone. The 127 static runs of a ``signoff sim`` took 4 minutes 23 s of wall time and 33.7 core-minutes on 8 cores, in a run of the same bench before its voltage tolerance was tightened to 1 nV. The settle, busy, dynamic and ramp times are those of commit 9a14f4a, whose benches this release keeps.
 
-.. list-table:: Steps of .ci/run
+.. list-table:: Steps of the CI run of commit cf78478
    :header-rows: 1
 
    * - Step
      - Command
      - Wall (s)
-     - Core-minutes
    * - tables
-     - bin/lavik characterise (8 jobs), with the source-bulk axis at five points
-     - 215.7
-     - 20.2
+     - make tables (8 jobs), after the set-up
+     - 291
    * - sizing
-     - bin/lavik size specs/dac6.spec, tables built
-     - 114.4
-     - 1.89
-   * - build
-     - make schematics, netlists and layouts
-     - 5.0
-     - 0.08
+     - make sizing
+     - 101
+   * - elements
+     - make elements: 127 static runs and lavik elements
+     - 285
    * - tests
-     - tclsh tests/all.tcl, everything built
-     - 1,089
-     - 35.9
+     - tclsh tests/all.tcl
+     - 1,097
+   * - unit and startup
+     - signoff sim of the unit and startup benches
+     - about 5
    * - spec
-     - signoff run signoff/dac6.toml --only spec
-     - 633.2
-     - 39.0
-   * - drc
-     - signoff run signoff/dac6.toml --only drc
-     - 21.7
-     - 0.69
-   * - lvs and pex
-     - signoff run signoff/dac6.toml --only lvs,pex
-     - 3.7
-     - 0.07
+     - the spec check of signoff run
+     - 912
+   * - faults
+     - the faults check of signoff run: unit_l_halved, driver_eighth_up and driver_eighth_down
+     - 252
+   * - drc, lvs and pex
+     - the rest of signoff run
+     - 19
 
-The tests row is the CI total less the other rows, not a run of its own. The spec row runs 7 settle, 7 ramp, 3 busy and 1 dynamic run besides the unit and startup benches, and the busy runs alone are about 22 core-minutes of it. Spread evenly, the 98.1 core-minutes are 12.3 minutes on 8 cores and 49 minutes on 2 cores. On 8 cores the run takes longer than that, because the busy runs (7.3 minutes each) and the tests' chains of bench runs leave cores idle. The static bench under Monte Carlo, which the plan expects to dominate, is not built yet.
+The core-minutes of each step were not measured apart in this run. Spread evenly, the 192.3 core-minutes are 24 minutes on 8 cores and 96 minutes on 2 cores. On 8 cores the run takes about twice the even share, because the tests run their benches four or fewer at a time and the three busy runs of the spec check, 7.3 minutes each, end last. Of the 192.3 core-minutes the static bench takes about 70: 127 runs in make elements, 127 in the spec check, and the fault and test runs.

@@ -361,6 +361,86 @@ The figures below come from ``signoff run signoff/dac6.toml`` of this release wi
      - 28.9
      - 28.3
 
+.. list-table:: dac6 static bench on the schematic, without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - ifs_ua
+     - dnl_lsb (dnl_nominal)
+     - inl_lsb
+     - inl_se_lsb
+     - rout_mohm
+   * - tt
+     - 251.30
+     - 1.2e-5
+     - 8.2e-5
+     - 0.0026
+     - 5.58
+   * - ss_hot
+     - 251.26
+     - 2.0e-5
+     - 1.3e-4
+     - 0.0036
+     - 3.96
+   * - ss_cold
+     - 251.17
+     - 6.0e-6
+     - 3.6e-5
+     - 0.0014
+     - 10.55
+   * - ff_hot
+     - 251.93
+     - 3.4e-5
+     - 2.2e-4
+     - 0.0063
+     - 2.29
+   * - ff_cold
+     - 251.26
+     - 1.1e-5
+     - 6.6e-5
+     - 0.0023
+     - 6.37
+   * - sf_low
+     - 251.13
+     - 1.1e-5
+     - 7.0e-5
+     - 0.0024
+     - 6.11
+   * - fs_low
+     - 251.09
+     - 2.1e-5
+     - 1.4e-4
+     - 0.0046
+     - 3.20
+
+.. list-table:: dac6 static bench on the schematic, 40 samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - sigma_unit (%)
+     - sigma/I by lavik size (%)
+     - worst inl_lsb
+     - worst dnl_lsb
+   * - tt
+     - 0.582
+     - 0.564
+     - 0.058
+     - 0.020
+   * - ss_hot
+     - 0.485
+     - 0.438
+     - 0.047
+     - 0.017
+   * - ff_cold
+     - 0.702
+     - 0.677
+     - 0.068
+     - 0.023
+
+The static figures come from ``make elements`` of commit cf78478 (``signoff sim signoff/dac6.toml static --schematic --samples 40``, build/signoff/dac6.sim.static/spec/values.csv), and the predictions from test static_sigma_predicted. Without mismatch the DAC is linear within 2.2e-4 LSB differentially. Single-ended, the finite output resistance bends the transfer by N^2 RL / (4 Zu): at ff_hot rout_mohm of 2.29 Mohm for 63 elements gives Zu = 144 Mohm and 0.0069 LSB, against 0.0063 LSB simulated. Under mismatch the worst INL is 0.068 LSB and the worst DNL 0.023 LSB, both at ff_cold, where the source's gm/ID is highest, and the sigma/I row at ff_cold is 0.702 %, with the plan's target of 0.70 %. The full-scale current lies 0.03 to 0.36 % under 252 uA. At tt it is 0.11 % under 63 times the element current of the unit bench, though the unit bench holds its output 25 mV lower; the cause of that 4.3 nA an element was not traced.
+
+With element 17's source at half its length (tests/faults/unit_l_halved.patch), element 17 carries 7.19 uA, 1.80 units, at tt, and dnl_nominal reads 0.70 to 0.83 LSB at the seven corners (the fault's run in signoff), so the fault is caught. The plan expected 2 units and +1 LSB; a source in strong inversion gains less than twice its current from half its length.
+
 Every settled value lies within 0.08 mV of the value 200 ns after its edge, against 0.2 mV allowed. The VLOW steps stay inside their 20 mV budget and the VBN steps inside 0.5 mV. The settling is 3.32 ns at its slowest (ss_hot, up), inside the 3.5 ns that the plan keeps for the schematic. After the burst the block settles within 0.04 ns of its settling from rest, because the flipped follower holds VLOW within 29 mV of its quiet level while it sinks the charge of every element toggling.
 
 At tt the dynamic bench reads an SFDR of 43.48 dB and a glitch area of 5,991 fV s for the step from 31 to 32. The 64-sample record of a 6-bit sine has an SFDR of 43.47 dB of its own (its largest spur at bin 7), so the row reads the quantised code rather than the DAC. The glitch area compares with 7,574 fV s by hand: the output's lag of one element's step across both outputs (8 mV over a time constant of 0.665 ns) and the charge that the two switch gates kick through their overlap into the loads (test glitch_by_hand).
