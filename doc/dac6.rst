@@ -1,7 +1,7 @@
 dac6
 ====
 
-dac6 is the feedback DAC of a second-order delta-sigma modulator: 63 identical unary elements, each sinking 4 uA, steered by the thermometer bits D[62:0] to IOUTP or IOUTN. Both outputs are loaded to VDD. This release holds dac6 as a schematic (xschem/dac6.sch), 63 elements and the bias cell, whose settling and start-up are simulated at every corner. The element (dac6_unit) and the bias cell (dac6_bias) are each drawn, matched in LVS and simulated after extraction at every corner. The layout of the array and of dac6 itself comes with a later slice.
+dac6 is the feedback DAC of a second-order delta-sigma modulator: 63 identical unary elements, each sinking 4 uA, steered by the thermometer bits D[62:0] to IOUTP or IOUTN. Both outputs are loaded to VDD. This release holds dac6 as a schematic (xschem/dac6.sch), 63 elements and the bias cell, whose static transfer, settling and start-up are simulated at every corner, and whose static transfer also over 40 mismatch samples at tt, ss_hot and ff_cold. The element (dac6_unit) and the bias cell (dac6_bias) are each drawn, matched in LVS and simulated after extraction at every corner. The layout of the array and of dac6 itself comes with a later slice.
 
 Element k is driven by D[k]. The port order of the subcircuit is VDD VSS IREF D[0] to D[62] IOUTP IOUTN, as declared in the sign-off configuration.
 

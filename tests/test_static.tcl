@@ -47,7 +47,7 @@ proc ideal_deck {currents} {
             set inside 0
         }
     }
-    set ports [lmap index [indices [llength $currents]] {string cat D\[ $index \]}]
+    set ports [lmap index [lavik::elements::indices [llength $currents]] {string cat D\[ $index \]}]
     set lines [list ".include [file join $::harness::root tests cases static ideal_dac6.spice]" \
         ".subckt dac6 VDD VSS IREF [join $ports] IOUTP IOUTN" "xbias VDD VSS IREF VCAS VLOW ideal_bias"]
     set index 0
@@ -58,14 +58,6 @@ proc ideal_deck {currents} {
     lappend lines "rshunt IOUTP VSS 10meg" .ends
     set deck [string map {"set num_threads=1" "set num_threads=1\nset numdgt=12"} [join $kept \n]]
     return [string map [list "\n.control" "\n[join $lines \n]\n.control"] $deck]
-}
-
-proc indices {count} {
-    set found {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend found $index
-    }
-    return $found
 }
 
 # the figures of element currents by hand: INL(k) = N S(k) / T - k and DNL(k) = N I(k-1) / T - 1,
@@ -91,7 +83,7 @@ proc by_hand {currents} {
 # 63 unequal currents near 4 uA, then one of them moved
 proc ideal_currents {index current} {
     set currents {}
-    foreach element [indices 63] {
+    foreach element [lavik::elements::indices 63] {
         lappend currents [format %.6f [expr {4.0 + 0.004 * ((37 * $element) % 63 - 31) / 31.0}]]
     }
     if {$index ne ""} {
@@ -173,7 +165,7 @@ test static_against_operating_points {
     foreach figure {inl_lsb dnl_lsb inl_se_lsb} {
         set worst [expr {max($worst, abs([value $run $figure] - [value $sparse $figure]))}]
     }
-    foreach index [indices 63] {
+    foreach index [lavik::elements::indices 63] {
         set worst [expr {max($worst, abs([value $run ielem_$index] - [value $sparse ielem_$index]) * 1e-6 / $lsb)}]
     }
     puts [format "     KLU and the sparse solver: %.2e LSB apart at most" $worst]
@@ -204,6 +196,14 @@ test static_sigma_predicted {
     set spec [dac6_spec]
     set source [dict get [record_design [lavik::record::load [lavik::record::path dac6]]] source]
     set coefficients [lavik::pelgrom::coefficients sg13_lv_nmos]
+    # the sigma_unit row as signoff sim computed it from the same runs
+    set rows {}
+    foreach line [split [read_file [file join $::harness::root build signoff dac6.sim.static spec values.csv]] \n] {
+        if {[regexp {^sigma_unit,"(\w+), sigma/mean of 40 samples",([-+0-9.eE]+),} $line -> corner value]} {
+            dict set rows $corner $value
+        }
+    }
+    expect {[lsort [dict keys $rows]] eq {ff_cold ss_hot tt}} "signoff's values.csv holds sigma_unit at [dict keys $rows]"
     foreach corner {tt ss_hot ff_cold} {
         set runs [lavik::elements::load [file join $::harness::root build elements dac6_$corner.txt]]
         set samples [lmap {name currents} $runs {
@@ -218,6 +218,7 @@ test static_sigma_predicted {
         puts [format "     %-7s sigma/I %.3f %% predicted, %.3f %% over 40 samples" $corner \
             [expr {100 * $predicted}] [expr {100 * $sigma / $mean}]]
         near $predicted [expr {$sigma / $mean}] 0.3 "predicted sigma/I at $corner"
+        near [expr {$sigma / $mean}] [dict get $rows $corner] 1e-6 "sigma/I from build/elements against signoff's row at $corner"
     }
 }
 
@@ -244,7 +245,7 @@ proc element_logs {folder runs count} {
     file delete -force $folder
     foreach run $runs {
         set lines {}
-        foreach index [indices $count] {
+        foreach index [lavik::elements::indices $count] {
             lappend lines "ielem_$index = [expr {4.0 + $index * 1e-3}]"
         }
         ::lavik::write_file [file join $folder $run run.log] [join $lines \n]\n
@@ -260,6 +261,12 @@ test elements_written {
     set runs [lavik::elements::load [dict get $written tt]]
     expect {[dict keys $runs] eq {nominal sample_1 sample_2}} "the runs at tt are [dict keys $runs]"
     expect {[lindex [dict get $runs sample_2] 62] == 4.062} "element 62 of sample 2 is [lindex [dict get $runs sample_2] 62]"
+    # mean 2.5 and sigma sqrt(5/3) by hand, in both orders
+    foreach values {{1 2 3 4} {4 3 2 1}} {
+        lassign [lavik::elements::mean_sigma $values] mean sigma
+        near $mean 2.5 1e-12 "mean of $values"
+        near $sigma [expr {sqrt(5.0 / 3)}] 1e-12 "sigma of $values"
+    }
 }
 
 test elements_refuses {

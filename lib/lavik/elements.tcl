@@ -81,13 +81,8 @@ proc ::lavik::elements::indices {count} {
 }
 
 proc ::lavik::elements::mean_sigma {values} {
-    set count [llength $values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {$count > 1 ? sqrt($sum / ($count - 1)) : 0.0}]]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    return [list $mean [expr {[llength $values] > 1 ? sqrt([::lavik::pelgrom::variance $values]) : 0.0}]]
 }
 
 # build/elements/CELL_CORNER.txt: one line a run, the element currents at IOUTP in uA
